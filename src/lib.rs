@@ -1,0 +1,8 @@
+//! Sizing, typed cells and views of current-mode PWL function generators on SKY130.
+
+pub mod cells;
+pub mod devices;
+pub mod geometry;
+pub mod pdk;
+pub mod spice;
+pub mod views;

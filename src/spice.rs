@@ -1,0 +1,1 @@
+//! ngspice decks, runs and the reading of what they print.
