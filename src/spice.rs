@@ -1,1 +1,0 @@
-//! ngspice decks, runs and the reading of what they print.

@@ -1,0 +1,10 @@
+//! ngspice decks, runs and the reading of what they print.
+
+pub mod figures;
+pub mod run;
+pub mod sign;
+pub mod table;
+
+pub use figures::Figures;
+pub use run::{Ngspice, RunError};
+pub use table::Table;
