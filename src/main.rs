@@ -27,6 +27,50 @@ enum Command {
         #[arg(long, default_value = "sky130A")]
         kit: String,
     },
+    /// Read a bench's run folder and print its figures as `name = value`
+    Measure {
+        #[command(subcommand)]
+        what: Measurement,
+    },
+}
+
+#[derive(Subcommand)]
+enum Measurement {
+    /// Sign resolution of a current switch, in nA
+    Sign {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+        /// Load cases to read besides the plain one, by file suffix (for example _r2)
+        #[arg(long = "case")]
+        cases: Vec<String>,
+    },
+}
+
+fn run_folder(folder: &Option<PathBuf>) -> Result<PathBuf, String> {
+    match folder {
+        Some(f) => Ok(f.clone()),
+        None => std::env::var_os("SIGNOFF_DIR")
+            .filter(|v| !v.is_empty())
+            .map(PathBuf::from)
+            .ok_or_else(|| "name a run folder or set SIGNOFF_DIR".to_string()),
+    }
+}
+
+fn measure_sign(folder: &Path, cases: &[String]) -> Result<(), String> {
+    let plain = thera::spice::sign::measure(folder, "")?;
+    let mut lines = vec![
+        format!("dc_up_resolution_na = {:.4}", plain.dc_up * 1e9),
+        format!("dc_down_resolution_na = {:.4}", plain.dc_down * 1e9),
+        format!("step_resolution_na = {:.4}", plain.step * 1e9),
+        format!("resolution_na = {:.4}", plain.worst() * 1e9),
+    ];
+    for case in cases {
+        let name = case.trim_start_matches('_');
+        let r = thera::spice::sign::measure(folder, case)?;
+        lines.push(format!("{name}_resolution_na = {:.4}", r.worst() * 1e9));
+    }
+    println!("{}", lines.join("\n"));
+    Ok(())
 }
 
 fn kit_folder(kit: &str) -> Result<PathBuf, String> {
@@ -75,6 +119,9 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Build { cells, out, kit } => build(cells, out, kit),
+        Command::Measure {
+            what: Measurement::Sign { folder, cases },
+        } => run_folder(folder).and_then(|f| measure_sign(&f, cases)),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
