@@ -1,7 +1,7 @@
 //! Two-row block layout: nfets in a row along the bottom, pfets in an n-well row along the top, a
 //! routing channel of met2 tracks between them, and a substrate tap ring around it all.
 //!
-//! Every transistor is placed at its own x, so no two terminal columns of the block share an x.
+//! Transistors are placed so that no two terminal columns of the block come within a pitch.
 //! Each terminal strap then runs straight on met1 to its net's track and drops a via there; straps
 //! never cross and tracks only cross straps on another layer. This trades width for a router that
 //! cannot short two nets.
@@ -85,24 +85,41 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     let contact_row_n = row_n + contact_n;
     let mut shapes = Shapes::new();
     let mut placed = Vec::new();
-    let mut x = first_x;
+    // Each row has its own cursor. A transistor slides right until none of its columns comes
+    // within a pitch of a column of the other row, so every column of the block stays unique.
+    let mut cursor_n = first_x;
+    let mut cursor_p = first_x;
+    let mut taken: Vec<i64> = vec![vdd_column];
     for device in devices_list {
         let mut drawn = match device.polarity {
             Polarity::N => devices::draw_mos(&device.size, contact_n),
             Polarity::P => devices::draw_mos(&device.size, contact_p),
         };
+        let cursor = match device.polarity {
+            Polarity::N => &mut cursor_n,
+            Polarity::P => &mut cursor_p,
+        };
+        let mut x = *cursor;
+        while drawn
+            .pins
+            .iter()
+            .any(|pin| taken.iter().any(|t| (pin.x + x - t).abs() < COLUMN_PITCH))
+        {
+            x += pdk::GRID * 10;
+        }
         drawn.shapes.shift(x, 0);
         drawn.diffusion = drawn.diffusion.shift(x, 0);
         for pin in drawn.pins.iter_mut() {
             pin.x += x;
+            taken.push(pin.x);
         }
-        x = drawn.diffusion.x1 + DEVICE_GAP;
+        *cursor = drawn.diffusion.x1 + DEVICE_GAP;
         placed.push(Placed {
             device: device.clone(),
             drawn,
         });
     }
-    let last_x = x - DEVICE_GAP;
+    let last_x = cursor_n.max(cursor_p) - DEVICE_GAP;
 
     // nets and their columns
     let mut columns: BTreeMap<String, Vec<(i64, Polarity)>> = BTreeMap::new();

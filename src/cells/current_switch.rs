@@ -31,16 +31,16 @@ impl CurrentSwitch {
     pub fn new(variant: SwitchVariant) -> CurrentSwitch {
         CurrentSwitch {
             variant,
-            inverter_n: Mos::new(420, 4000, 1),
-            inverter_p: Mos::new(420, 2000, 1),
-            follower_n: Mos::new(420, 150, 1),
-            follower_p: Mos::new(420, 150, 1),
-            valve_n: Mos::new(420, 500, 1),
-            valve_p: Mos::new(420, 500, 1),
-            buffer_n: Mos::new(420, 4000, 1),
-            buffer_p: Mos::new(420, 2000, 1),
-            bias_n: Mos::new(420, 500, 1),
-            bias_p: Mos::new(420, 500, 1),
+            inverter_n: Mos::new(420, 8000, 1),
+            inverter_p: Mos::new(420, 4000, 1),
+            follower_n: Mos::new(420, 500, 1),
+            follower_p: Mos::new(420, 500, 1),
+            valve_n: Mos::new(1000, 500, 2),
+            valve_p: Mos::new(1000, 500, 2),
+            buffer_n: Mos::new(420, 8000, 1),
+            buffer_p: Mos::new(420, 4000, 1),
+            bias_n: Mos::new(420, 16000, 1),
+            bias_p: Mos::new(420, 16000, 1),
         }
     }
 }
@@ -59,19 +59,22 @@ impl Schematic for CurrentSwitch {
     fn devices(&self) -> Vec<Device> {
         use Polarity::{N, P};
         vec![
-            Device::new("MBN1", N, self.bias_n, "IBIAS", "IBIAS", "NB"),
-            Device::new("MBN2", N, self.bias_n, "NB", "NB", "VSS"),
-            Device::new("MVN", N, self.valve_n, "DP", "IBIAS", "OUTP"),
-            Device::new("MFN", N, self.follower_n, "DN", "G", "X"),
-            Device::new("MIN", N, self.inverter_n, "G", "X", "VSS"),
-            Device::new("MBUFN", N, self.buffer_n, "VS", "G", "VSS"),
-            Device::new("MBP1", P, self.bias_p, "VBP", "VBP", "PB"),
-            Device::new("MBP2", P, self.bias_p, "PB", "PB", "VDD"),
-            Device::new("MVP", P, self.valve_p, "DN", "VBP", "OUTN"),
-            Device::new("MFP", P, self.follower_p, "DP", "G", "X"),
-            Device::new("MIP", P, self.inverter_p, "G", "X", "VDD"),
-            Device::new("MBUFP", P, self.buffer_p, "VS", "G", "VDD"),
-            Device::new("MBN3", N, self.bias_n, "VBP", "NB", "VSS"),
+            // input inverter
+            Device::new("MN1", N, self.inverter_n, "G", "X", "VSS"),
+            Device::new("MP1", P, self.inverter_p, "G", "X", "VDD"),
+            // followers
+            Device::new("MPF", P, self.follower_p, "DP", "G", "X"),
+            Device::new("MNF", N, self.follower_n, "DN", "G", "X"),
+            // valves
+            Device::new("MNV", N, self.valve_n, "DP", "IBIAS", "OUTP"),
+            Device::new("MPV", P, self.valve_p, "DN", "VBP", "OUTN"),
+            // valve bias replicas
+            Device::new("MNB", N, self.bias_n, "IBIAS", "IBIAS", "VSS"),
+            Device::new("MNM", N, self.bias_n, "VBP", "IBIAS", "VSS"),
+            Device::new("MPB", P, self.bias_p, "VBP", "VBP", "VDD"),
+            // sign buffer
+            Device::new("MN2", N, self.buffer_n, "VS", "G", "VSS"),
+            Device::new("MP2", P, self.buffer_p, "VS", "G", "VDD"),
         ]
     }
 }
