@@ -3,7 +3,7 @@ CARGO ?= cargo
 THERA := build/bin/thera
 CONFIGS := signoff/lbf.toml signoff/gmc.toml
 
-.PHONY: all cells test signoff check clean
+.PHONY: all cells test signoff check clean study-load-level
 
 all: cells
 
@@ -26,3 +26,9 @@ check: cells test signoff
 
 clean:
 	rm -rf build
+
+# R12: the switch's positive path into a load at 0.9 V and at 0 V, tt 27 C, schematic
+study-load-level: cells
+	mkdir -p build/runs/study-load-level
+	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" doc/studies/switch_load_level.sp > build/runs/study-load-level/deck.sp
+	cd build/runs/study-load-level && sed -i 's|build/spice|../../spice|' deck.sp && ngspice -b deck.sp | grep -E '^(outp_ua|x_v) ='

@@ -112,6 +112,23 @@ pub fn dc_points(table: &Table, direction: Direction) -> Result<Vec<Point>, Stri
         .collect())
 }
 
+/// Resolution of the step runs. Where the largest step of either sign still fails, the switch
+/// resolved nothing that was tried, so the figure is the full scale rather than that step.
+pub fn step_resolution(points: &[Point]) -> Result<f64, String> {
+    for positive in [true, false] {
+        let largest = points
+            .iter()
+            .filter(|p| (p.input > 0.0) == positive && p.input.abs() >= ZERO_BAND)
+            .max_by(|a, b| a.input.abs().total_cmp(&b.input.abs()));
+        if let Some(p) = largest {
+            if !p.right() {
+                return Ok(FULL_SCALE);
+            }
+        }
+    }
+    resolution(points)
+}
+
 /// Points of the step runs: `m` is the signed magnitude stepped to from the opposite full scale.
 pub fn step_points(table: &Table) -> Result<Vec<Point>, String> {
     let input = table.column("m")?;
@@ -152,7 +169,7 @@ pub fn measure(folder: &Path, suffix: &str) -> Result<Resolution, String> {
     Ok(Resolution {
         dc_up: resolution(&up)?,
         dc_down: resolution(&down)?,
-        step: resolution(&steps)?,
+        step: step_resolution(&steps)?,
     })
 }
 
@@ -254,6 +271,16 @@ mod tests {
         assert!(dc_points(&short, Direction::Up).is_err());
         assert!(dc_points(&sweep(Direction::Down, 0.0), Direction::Up).is_err());
         assert!(dc_points(&sweep(Direction::Up, 0.0), Direction::Down).is_err());
+    }
+
+    #[test]
+    fn failing_largest_step_reads_full_scale() {
+        let steps = [point(1e-9, 1.8), point(2e-9, 1.8), point(-1e-9, 1.8), point(-2e-9, 1.8)];
+        assert_eq!(step_resolution(&steps).unwrap(), FULL_SCALE);
+        let steps = [point(1e-9, 1.8), point(2e-9, 1.8), point(-1e-9, 1.8), point(-2e-9, 0.0)];
+        assert_eq!(step_resolution(&steps).unwrap(), 1e-9);
+        let steps = [point(-2e-9, 0.0), point(-1e-9, 1.8), point(2e-9, 1.8), point(1e-9, 1.8)];
+        assert_eq!(step_resolution(&steps).unwrap(), 1e-9);
     }
 
     #[test]
