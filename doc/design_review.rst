@@ -34,9 +34,9 @@ Findings
      - high
      - A common-gate valve on each follower drain, with its gate biased from a replica, clamps
        the drain on its own side of X.
-     - For S0: the rows ``switch_sign_resolution`` and ``switch_sign_resolution_r2`` of
+     - For S0: the rows ``switch_sign_resolution`` and ``switch_sign_resolution_r2_dc`` of
        ``signoff/lbf.toml`` on the extracted ``current_switch_feedback`` (sweeps both ways,
-       steps from the opposite full scale, and a second load case with both outputs at 0.9 V),
+       steps from the opposite full scale, and DC sweeps both ways with both outputs at 0.9 V),
        at nine points and ten mismatch samples. For S1 and S2: not built yet.
    * - R3
      - The untrimmed input-referred offset of the amplifier is 0.6 to 2.5 uA (one sigma)

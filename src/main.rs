@@ -40,8 +40,8 @@ enum Measurement {
     Sign {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
-        /// Load cases to read besides the plain one, by file suffix (for example _r2)
-        #[arg(long = "case")]
+        /// Load cases whose DC sweeps are read besides the plain case, by file suffix (for example _r2)
+        #[arg(long = "dc-case")]
         cases: Vec<String>,
     },
 }
@@ -66,8 +66,8 @@ fn measure_sign(folder: &Path, cases: &[String]) -> Result<(), String> {
     ];
     for case in cases {
         let name = case.trim_start_matches('_');
-        let r = thera::spice::sign::measure(folder, case)?;
-        lines.push(format!("{name}_resolution_na = {:.4}", r.worst() * 1e9));
+        let r = thera::spice::sign::measure_dc(folder, case)?;
+        lines.push(format!("{name}_dc_resolution_na = {:.4}", r * 1e9));
     }
     println!("{}", lines.join("\n"));
     Ok(())

@@ -45,7 +45,6 @@ foreach case 0 1
     alter voutn dc = 0.9
     set fup = sign_dc_up_r2.txt
     set fdown = sign_dc_down_r2.txt
-    set fstep = sign_step_r2.txt
   end
 
   * dc sweeps
@@ -55,24 +54,27 @@ foreach case 0 1
   dc vindex 451 -451 -1
   let iin = i(vsense)
   wrdata $fdown iin vs vdd
-  * steps from the opposite full scale
-  echo "m vs vdd" > $fstep
-  foreach sign 1 -1
-    foreach mag $steps
-      let start = -1e-6 * $sign
-      let target = $mag * $sign
-      alter vfrom dc = $&start
-      alter vto dc = $&target
-      set level = $&target
-      tran 10n 11u 0 50n
-      let target = $level
-      meas tran vsend find v(vs) at=11u
-      meas tran vddend find v(vdd) at=11u
-      echo "$&target $&vsend $&vddend" >> $fstep
+  * steps from the opposite full scale, plain loads only
+  if $case = 0
+    echo "m vs vdd" > $fstep
+    foreach sign 1 -1
+      foreach mag $steps
+        let start = -1e-6 * $sign
+        let target = $mag * $sign
+        alter vfrom dc = $&start
+        alter vto dc = $&target
+        set level = $&target
+        tran 10n 11u 0 50n
+        let target = $level
+        meas tran vsend find v(vs) at=11u
+        meas tran vddend find v(vdd) at=11u
+        echo "$&target $&vsend $&vddend" >> $fstep
+        destroy $curplot
+      end
     end
+    alter vfrom dc = 0
+    alter vto dc = 0
   end
-  alter vfrom dc = 0
-  alter vto dc = 0
 
   destroy all
 end

@@ -159,6 +159,15 @@ impl Resolution {
     }
 }
 
+/// Resolution of the two DC sweeps alone, `sign_dc_up` and `sign_dc_down` with a suffix.
+pub fn measure_dc(folder: &Path, suffix: &str) -> Result<f64, String> {
+    let load = |stem: &str| Table::load(&folder.join(format!("{stem}{suffix}.txt")));
+    let up = dc_points(&load("sign_dc_up")?, Direction::Up).map_err(|e| format!("sign_dc_up{suffix}: {e}"))?;
+    let down = dc_points(&load("sign_dc_down")?, Direction::Down)
+        .map_err(|e| format!("sign_dc_down{suffix}: {e}"))?;
+    Ok(resolution(&up)?.max(resolution(&down)?))
+}
+
 /// Reads `sign_dc_up`, `sign_dc_down` and `sign_step` (with a suffix such as `_r2`) in a run folder.
 pub fn measure(folder: &Path, suffix: &str) -> Result<Resolution, String> {
     let load = |stem: &str| Table::load(&folder.join(format!("{stem}{suffix}.txt")));
