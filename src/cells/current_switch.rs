@@ -31,14 +31,14 @@ impl CurrentSwitch {
     pub fn new(variant: SwitchVariant) -> CurrentSwitch {
         CurrentSwitch {
             variant,
-            inverter_n: Mos::new(420, 8000, 1),
-            inverter_p: Mos::new(420, 4000, 1),
-            follower_n: Mos::new(420, 500, 1),
-            follower_p: Mos::new(420, 500, 1),
+            inverter_n: Mos::new(420, 10000, 1),
+            inverter_p: Mos::new(420, 3000, 1),
+            follower_n: Mos::new(420, 1500, 1),
+            follower_p: Mos::new(2000, 150, 1),
             valve_n: Mos::new(1000, 500, 2),
             valve_p: Mos::new(1000, 500, 2),
-            buffer_n: Mos::new(420, 8000, 1),
-            buffer_p: Mos::new(420, 4000, 1),
+            buffer_n: Mos::new(420, 16000, 1),
+            buffer_p: Mos::new(2000, 2000, 2),
             bias_n: Mos::new(420, 16000, 1),
             bias_p: Mos::new(420, 16000, 1),
         }
@@ -68,10 +68,13 @@ impl Schematic for CurrentSwitch {
             // valves
             Device::new("MNV", N, self.valve_n, "DP", "IBIAS", "OUTP"),
             Device::new("MPV", P, self.valve_p, "DN", "VBP", "OUTN"),
-            // valve bias replicas
-            Device::new("MNB", N, self.bias_n, "IBIAS", "IBIAS", "VSS"),
-            Device::new("MNM", N, self.bias_n, "VBP", "IBIAS", "VSS"),
-            Device::new("MPB", P, self.bias_p, "VBP", "VBP", "VDD"),
+            // valve gate replicas, two devices a stack
+            Device::new("MNB1", N, self.bias_n, "IBIAS", "IBIAS", "NB"),
+            Device::new("MNB2", N, self.bias_n, "NB", "IBIAS", "VSS"),
+            Device::new("MNM1", N, self.bias_n, "VBP", "IBIAS", "NM"),
+            Device::new("MNM2", N, self.bias_n, "NM", "IBIAS", "VSS"),
+            Device::new("MPB1", P, self.bias_p, "VBP", "VBP", "PB"),
+            Device::new("MPB2", P, self.bias_p, "PB", "VBP", "VDD"),
             // sign buffer
             Device::new("MN2", N, self.buffer_n, "VS", "G", "VSS"),
             Device::new("MP2", P, self.buffer_p, "VS", "G", "VDD"),
