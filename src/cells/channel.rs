@@ -1,4 +1,4 @@
-//! Two-row block layout: nfets in a row along the bottom, pfets in an n-well row along the top, a
+//! Block layout in rows: two nfet rows along the bottom, pfets in an n-well row along the top, a
 //! routing channel of met2 tracks between them, and a substrate tap ring around it all.
 //!
 //! Transistors are placed so that no two terminal columns of the block come within a pitch.
@@ -27,6 +27,9 @@ const IMPLANT_CLEARANCE: i64 = 2 * pdk::NSD_5A_ENC_DIFF + pdk::NSD_2_SPACE + 50;
 /// N-well edge to the ring's tap: rule difftap.11, widened so that the n-tap's implant keeps its
 /// distance from the ring's.
 const WELL_TO_RING: i64 = 550;
+/// From the lower nfet row's gate contacts to the upper row's diffusion: clears the poly end cap,
+/// the li and the implant of the upper row.
+const NFET_ROW_GAP: i64 = 700;
 /// Free space between two transistors of the block.
 const DEVICE_GAP: i64 = 400;
 
@@ -43,6 +46,8 @@ pub struct ChannelBlock {
 struct Placed {
     device: Device,
     drawn: devices::MosLayout,
+    /// An nfet of the lower of the two nfet rows.
+    lower: bool,
 }
 
 /// Draws the block. `ports` are labelled on their met2 tracks; VDD and VSS are labelled on the
@@ -81,21 +86,43 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     );
 
     // rows, bottom up
-    let row_n = TAP_WIDTH + IMPLANT_CLEARANCE;
+    // Two nfet rows share the width, because the long nfets outnumber the pfets. Straps of the
+    // lower row pass the upper one on columns of their own.
+    let row_low = TAP_WIDTH + IMPLANT_CLEARANCE;
+    let row_n = pdk::snap_up(row_low + contact_n + NFET_ROW_GAP);
     let contact_row_n = row_n + contact_n;
     let mut shapes = Shapes::new();
     let mut placed = Vec::new();
     // Each row has its own cursor. A transistor slides right until none of its columns comes
     // within a pitch of a column of the other row, so every column of the block stays unique.
+    // nfet rows balanced by length, longest first; each row keeps the given order
+    let mut lower_set = std::collections::BTreeSet::new();
+    let mut by_length: Vec<usize> = (0..devices_list.len())
+        .filter(|&i| devices_list[i].polarity == Polarity::N)
+        .collect();
+    by_length.sort_by_key(|&i| std::cmp::Reverse(devices::diffusion_length(&devices_list[i].size)));
+    let (mut upper_load, mut lower_load) = (0, 0);
+    for i in by_length {
+        let length = devices::diffusion_length(&devices_list[i].size) + DEVICE_GAP;
+        if lower_load < upper_load {
+            lower_set.insert(i);
+            lower_load += length;
+        } else {
+            upper_load += length;
+        }
+    }
     let mut cursor_n = first_x;
+    let mut cursor_low = first_x;
     let mut cursor_p = first_x;
     let mut taken: Vec<i64> = vec![vdd_column];
-    for device in devices_list {
+    for (index, device) in devices_list.iter().enumerate() {
         let mut drawn = match device.polarity {
             Polarity::N => devices::draw_mos(&device.size, contact_n),
             Polarity::P => devices::draw_mos(&device.size, contact_p),
         };
+        let lower = lower_set.contains(&index);
         let cursor = match device.polarity {
+            Polarity::N if lower => &mut cursor_low,
             Polarity::N => &mut cursor_n,
             Polarity::P => &mut cursor_p,
         };
@@ -117,9 +144,10 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
         placed.push(Placed {
             device: device.clone(),
             drawn,
+            lower,
         });
     }
-    let last_x = cursor_n.max(cursor_p) - DEVICE_GAP;
+    let last_x = cursor_n.max(cursor_low).max(cursor_p) - DEVICE_GAP;
 
     // nets and their columns
     let mut columns: BTreeMap<String, Vec<(i64, Polarity)>> = BTreeMap::new();
@@ -175,10 +203,11 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     // place the rows
     for p in placed.iter_mut() {
         if p.device.polarity == Polarity::N {
-            p.drawn.shapes.shift(0, row_n);
-            p.drawn.diffusion = p.drawn.diffusion.shift(0, row_n);
+            let row = if p.lower { row_low } else { row_n };
+            p.drawn.shapes.shift(0, row);
+            p.drawn.diffusion = p.drawn.diffusion.shift(0, row);
             for pin in p.drawn.pins.iter_mut() {
-                pin.y += row_n;
+                pin.y += row;
             }
         } else {
             p.drawn.shapes.flip_y(0);
@@ -221,22 +250,24 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     }
 
     // implants and contact implant
-    let row_extent = |polarity: Polarity| {
+    let row_extent = |polarity: Polarity, lower: bool| {
         placed
             .iter()
-            .filter(|p| p.device.polarity == polarity)
+            .filter(|p| p.device.polarity == polarity && p.lower == lower)
             .map(|p| p.drawn.diffusion)
             .reduce(|a, b| a.union(&b))
     };
     let mut right = last_x;
-    if let Some(extent) = row_extent(Polarity::N) {
-        shapes.add(pdk::NSDM, extent.grow(pdk::NSD_5A_ENC_DIFF));
-        shapes.add(pdk::NPC, devices::npc_strip(extent.x0, extent.x1, row_n + contact_n));
-        right = right.max(extent.x1);
+    for (lower, row) in [(false, row_n), (true, row_low)] {
+        if let Some(extent) = row_extent(Polarity::N, lower) {
+            shapes.add(pdk::NSDM, extent.grow(pdk::NSD_5A_ENC_DIFF));
+            shapes.add(pdk::NPC, devices::npc_strip(extent.x0, extent.x1, row + contact_n));
+            right = right.max(extent.x1);
+        }
     }
     let well_tap_y0 = row_p_top + IMPLANT_CLEARANCE;
     let well_tap_y1 = well_tap_y0 + TAP_WIDTH;
-    if let Some(extent) = row_extent(Polarity::P) {
+    if let Some(extent) = row_extent(Polarity::P, false) {
         shapes.add(pdk::PSDM, extent.grow(pdk::NSD_5A_ENC_DIFF));
         shapes.add(pdk::NPC, devices::npc_strip(extent.x0, extent.x1, row_p_top - contact_p));
         right = right.max(extent.x1);
