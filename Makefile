@@ -16,7 +16,7 @@ cells: $(THERA)
 	$(THERA) build --out build
 
 test:
-	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --lib --test '*'
 
 # Every configuration runs whole; the first failure fails the target, after the others have run.
 signoff: cells

@@ -1,6 +1,6 @@
 //! The drawing against the netlist of the same cell.
 
-use thera::cells::{self, Schematic};
+use thera::cells;
 use thera::devices::Polarity;
 use thera::geometry::Rect;
 use thera::pdk;
