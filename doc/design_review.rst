@@ -1,8 +1,8 @@
 Design review
 =============
 
-The LBF plan was reviewed before it was built, and the faults found are kept here with the test
-or run that covers each one. Findings R1 to R9 come from the first review of the plan. R10 and
+Faults found in the LBF plan before it was built are kept here, with the test or run that
+covers each one. Findings R1 to R9 come from the first review of the plan. R10 and
 R11 come from a second reading of the plan and the specification, in which nothing was
 simulated. R12 was found while the first switch was built. "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
@@ -113,7 +113,8 @@ Findings
      - high
      - Open. The switch bench holds OUTP at 0 V and OUTN at VDD. The amplifier's input for the
        positive path must sit below the valve's clamp, or the positive path must be folded.
-       This changes the LBF architecture and is reviewed before the amplifier is built.
+       This changes the LBF architecture, which must go through a review of its own before the
+       amplifier is built.
      - Not built yet. Listed as ``thera:review:switch_load_levels``.
 
 Rules for blocks not built yet

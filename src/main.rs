@@ -66,8 +66,8 @@ fn measure_sign(folder: &Path, cases: &[String]) -> Result<(), String> {
     ];
     for case in cases {
         let name = case.trim_start_matches('_');
-        let r = thera::spice::sign::measure_dc(folder, case)?;
-        lines.push(format!("{name}_dc_resolution_na = {:.4}", r * 1e9));
+        let (up, down) = thera::spice::sign::measure_dc(folder, case)?;
+        lines.push(format!("{name}_dc_resolution_na = {:.4}", up.max(down) * 1e9));
     }
     println!("{}", lines.join("\n"));
     Ok(())

@@ -8,7 +8,8 @@ use thera::spice::sign;
 fn case(name: &str) -> (sign::Resolution, f64, Figures) {
     let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
     let plain = sign::measure(&folder, "").unwrap();
-    let r2 = sign::measure_dc(&folder, "_r2").unwrap();
+    let (up, down) = sign::measure_dc(&folder, "_r2").unwrap();
+    let r2 = up.max(down);
     let text = std::fs::read_to_string(folder.join("control_script.txt")).unwrap();
     (plain, r2, Figures::parse(&text).unwrap())
 }

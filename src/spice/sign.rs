@@ -66,6 +66,12 @@ pub fn resolution(points: &[Point]) -> Result<f64, String> {
     })
 }
 
+fn zip_points(input: &[f64], vs: &[f64], vdd: &[f64]) -> Vec<Point> {
+    (0..input.len())
+        .map(|k| Point { input: input[k], vs: vs[k], vdd: vdd[k] })
+        .collect()
+}
+
 /// Points of one DC sweep, checked for direction, reach and fine steps near zero.
 pub fn dc_points(table: &Table, direction: Direction) -> Result<Vec<Point>, String> {
     let input = table.column("iin")?;
@@ -104,12 +110,7 @@ pub fn dc_points(table: &Table, direction: Direction) -> Result<Vec<Point>, Stri
     if !input.iter().any(|i| i.abs() >= ZERO_BAND && i.abs() <= FINE_SPAN) {
         return Err("no point near zero".into());
     }
-    Ok(input
-        .iter()
-        .zip(vs)
-        .zip(vdd)
-        .map(|((&input, vs), vdd)| Point { input, vs, vdd })
-        .collect())
+    Ok(zip_points(&input, &vs, &vdd))
 }
 
 /// Resolution of the step runs. Where the largest step of either sign still fails, the switch
@@ -137,12 +138,7 @@ pub fn step_points(table: &Table) -> Result<Vec<Point>, String> {
     if !input.iter().any(|&m| m > 0.0) || !input.iter().any(|&m| m < 0.0) {
         return Err("the step runs do not cover both signs".into());
     }
-    Ok(input
-        .iter()
-        .zip(vs)
-        .zip(vdd)
-        .map(|((&input, vs), vdd)| Point { input, vs, vdd })
-        .collect())
+    Ok(zip_points(&input, &vs, &vdd))
 }
 
 /// Resolutions of one bench run, in amperes.
@@ -159,25 +155,23 @@ impl Resolution {
     }
 }
 
-/// Resolution of the two DC sweeps alone, `sign_dc_up` and `sign_dc_down` with a suffix.
-pub fn measure_dc(folder: &Path, suffix: &str) -> Result<f64, String> {
+/// Resolutions of the two DC sweeps, `sign_dc_up` and `sign_dc_down` with a suffix: up, down.
+pub fn measure_dc(folder: &Path, suffix: &str) -> Result<(f64, f64), String> {
     let load = |stem: &str| Table::load(&folder.join(format!("{stem}{suffix}.txt")));
     let up = dc_points(&load("sign_dc_up")?, Direction::Up).map_err(|e| format!("sign_dc_up{suffix}: {e}"))?;
     let down = dc_points(&load("sign_dc_down")?, Direction::Down)
         .map_err(|e| format!("sign_dc_down{suffix}: {e}"))?;
-    Ok(resolution(&up)?.max(resolution(&down)?))
+    Ok((resolution(&up)?, resolution(&down)?))
 }
 
 /// Reads `sign_dc_up`, `sign_dc_down` and `sign_step` (with a suffix such as `_r2`) in a run folder.
 pub fn measure(folder: &Path, suffix: &str) -> Result<Resolution, String> {
-    let load = |stem: &str| Table::load(&folder.join(format!("{stem}{suffix}.txt")));
-    let up = dc_points(&load("sign_dc_up")?, Direction::Up).map_err(|e| format!("sign_dc_up{suffix}: {e}"))?;
-    let down = dc_points(&load("sign_dc_down")?, Direction::Down)
-        .map_err(|e| format!("sign_dc_down{suffix}: {e}"))?;
-    let steps = step_points(&load("sign_step")?).map_err(|e| format!("sign_step{suffix}: {e}"))?;
+    let (dc_up, dc_down) = measure_dc(folder, suffix)?;
+    let steps = Table::load(&folder.join(format!("sign_step{suffix}.txt")))?;
+    let steps = step_points(&steps).map_err(|e| format!("sign_step{suffix}: {e}"))?;
     Ok(Resolution {
-        dc_up: resolution(&up)?,
-        dc_down: resolution(&down)?,
+        dc_up,
+        dc_down,
         step: step_resolution(&steps)?,
     })
 }
