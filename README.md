@@ -24,6 +24,7 @@ reason, in `signoff/pending`.
 | `make check` | What CI runs: the cells, `cargo test`, then `signoff run` on every configuration |
 
 `bash .ci/run` runs `make check` after installing what it needs, and prints `signoff/pending`.
+`make study-load-level` repeats the run behind review finding R12 in `doc/design_review.rst`.
 `thera build --help` and `thera measure --help` list the tool's options.
 
 ## Tools the project needs
