@@ -30,5 +30,5 @@ clean:
 # R12: the switch's positive path into a load at 0.9 V and at 0 V, tt 27 C, schematic
 study-load-level: cells
 	mkdir -p build/runs/study-load-level
-	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" doc/studies/switch_load_level.sp > build/runs/study-load-level/deck.sp
-	cd build/runs/study-load-level && sed -i 's|build/spice|../../spice|' deck.sp && ngspice -b deck.sp | grep -E '^(outp_ua|x_v) ='
+	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|build/spice|../../spice|" doc/studies/switch_load_level.sp > build/runs/study-load-level/deck.sp
+	cd build/runs/study-load-level && ngspice -b deck.sp | grep -E '^(outp_ua|x_v) ='

@@ -109,7 +109,7 @@ Findings
        conducting. The plan's amplifier input node sits near 0.9 V. In ``make
        study-load-level`` (ngspice, tt 27 C, schematic of ``current_switch_feedback``, +1 uA
        in) OUTP at 0.9 V took -1.8 pA while X rose to 2.43 V, and OUTP at 0 V took 1.000 uA
-       with X at 1.17 V.
+       with X at 0.81 V.
      - high
      - Open. The switch bench holds OUTP at 0 V and OUTN at VDD. The amplifier's input for the
        positive path must sit below the valve's clamp, or the positive path must be folded.

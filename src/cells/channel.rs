@@ -93,8 +93,6 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     let contact_row_n = row_n + contact_n;
     let mut shapes = Shapes::new();
     let mut placed = Vec::new();
-    // Each row has its own cursor. A transistor slides right until none of its columns comes
-    // within a pitch of a column of the other row, so every column of the block stays unique.
     // nfet rows balanced by length, longest first; each row keeps the given order
     let mut lower_set = std::collections::BTreeSet::new();
     let mut by_length: Vec<usize> = (0..devices_list.len())
@@ -111,6 +109,8 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
             upper_load += length;
         }
     }
+    // Each row has its own cursor. A transistor slides right until none of its columns comes
+    // within a pitch of a column already placed, so every column of the block stays unique.
     let mut cursor_n = first_x;
     let mut cursor_low = first_x;
     let mut cursor_p = first_x;
@@ -150,20 +150,15 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     let last_x = cursor_n.max(cursor_low).max(cursor_p) - DEVICE_GAP;
 
     // nets and their columns
-    let mut columns: BTreeMap<String, Vec<(i64, Polarity)>> = BTreeMap::new();
+    let mut columns: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     for p in &placed {
         for pin in &p.drawn.pins {
-            let net = match pin.terminal {
-                devices::Terminal::Drain => &p.device.drain,
-                devices::Terminal::Gate => &p.device.gate,
-                devices::Terminal::Source => &p.device.source,
-            };
-            columns.entry(net.clone()).or_default().push((pin.x, p.device.polarity));
+            columns.entry(p.device.net(pin.terminal).to_string()).or_default().push(pin.x);
         }
     }
-    columns.entry("VDD".into()).or_default().push((vdd_column, Polarity::P));
+    columns.entry("VDD".into()).or_default().push(vdd_column);
     let vss_column = ring_inner_x0 - TAP_WIDTH / 2;
-    columns.entry("VSS".into()).or_default().push((vss_column, Polarity::N));
+    columns.entry("VSS".into()).or_default().push(vss_column);
     for port in ports {
         if !columns.contains_key(*port) {
             return Err(format!("port {port} reaches no transistor"));
@@ -174,8 +169,8 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     let mut spans: Vec<(String, i64, i64)> = columns
         .iter()
         .map(|(net, cols)| {
-            let lo = cols.iter().map(|c| c.0).min().unwrap();
-            let hi = cols.iter().map(|c| c.0).max().unwrap();
+            let lo = *cols.iter().min().unwrap();
+            let hi = *cols.iter().max().unwrap();
             (net.clone(), lo - TRACK_END, hi + TRACK_END)
         })
         .collect();
@@ -223,11 +218,7 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
     let mut straps = Vec::new();
     for p in &placed {
         for pin in &p.drawn.pins {
-            let net = match pin.terminal {
-                devices::Terminal::Drain => &p.device.drain,
-                devices::Terminal::Gate => &p.device.gate,
-                devices::Terminal::Source => &p.device.source,
-            };
+            let net = p.device.net(pin.terminal);
             let y = track_y(track_of[net]);
             let strap = match p.device.polarity {
                 Polarity::N => Rect::new(pin.x - STRAP_WIDTH / 2, pin.y, pin.x + STRAP_WIDTH / 2, y + STRAP_END),
@@ -235,7 +226,7 @@ pub fn draw(devices_list: &[Device], ports: &[&str]) -> Result<ChannelBlock, Str
             };
             shapes.add(pdk::MET1, strap);
             geometry::via1(&mut shapes, pin.x, y);
-            straps.push((net.clone(), strap));
+            straps.push((net.to_string(), strap));
         }
         shapes.extend(p.drawn.shapes.clone());
     }

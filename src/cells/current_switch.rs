@@ -18,10 +18,14 @@ pub struct CurrentSwitch {
     pub inverter_n: Mos,
     pub inverter_p: Mos,
     pub follower_n: Mos,
+    /// Kept at minimum length: its VSG at full scale sets how far X overshoots the trip point
+    /// when cold, and that overshoot sets the time to step back.
     pub follower_p: Mos,
     pub valve_n: Mos,
     pub valve_p: Mos,
     pub buffer_n: Mos,
+    /// Wide enough that the buffer trips above Inv1 at every corner, so that a leaky pfet follower
+    /// at high temperature cannot hold VS low for a small positive input.
     pub buffer_p: Mos,
     pub bias_n: Mos,
     pub bias_p: Mos,

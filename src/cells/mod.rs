@@ -6,7 +6,7 @@ pub mod current_switch;
 
 pub use current_switch::{CurrentSwitch, SwitchVariant};
 
-use crate::devices::{Mos, Polarity};
+use crate::devices::{Mos, Polarity, Terminal};
 use crate::geometry::Shapes;
 
 /// One transistor instance of a cell, with the nets on its terminals.
@@ -35,6 +35,15 @@ impl Device {
             gate: gate.to_string(),
             source: source.to_string(),
             bulk: bulk.to_string(),
+        }
+    }
+
+    /// The net on one terminal.
+    pub fn net(&self, terminal: Terminal) -> &str {
+        match terminal {
+            Terminal::Drain => &self.drain,
+            Terminal::Gate => &self.gate,
+            Terminal::Source => &self.source,
         }
     }
 }

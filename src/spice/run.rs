@@ -65,7 +65,7 @@ impl Ngspice {
             message,
         };
         std::fs::write(&path, deck).map_err(|e| fail(format!("cannot write the deck: {e}")))?;
-        std::fs::write(self.folder.join(".spiceinit"), "set num_threads=1\nset ngbehavior=hsa\n")
+        std::fs::write(self.folder.join(".spiceinit"), "set num_threads=1\n")
             .map_err(|e| fail(format!("cannot write .spiceinit: {e}")))?;
         let output = Command::new("ngspice")
             .arg("-b")
