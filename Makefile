@@ -3,7 +3,7 @@ CARGO ?= cargo
 THERA := build/bin/thera
 CONFIGS := signoff/lbf.toml signoff/gmc.toml
 
-.PHONY: all cells test signoff check clean study-load-level
+.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset
 
 all: cells
 
@@ -32,3 +32,24 @@ study-load-level: cells
 	mkdir -p build/runs/study-load-level
 	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|build/spice|../../spice|" doc/studies/switch_load_level.sp > build/runs/study-load-level/deck.sp
 	cd build/runs/study-load-level && ngspice -b deck.sp | grep -E '^(outp_ua|x_v) ='
+
+# predicted (thera predict) against simulated gain over the VC range, tt, ss and ff at 27 C, schematic
+study-gain-prediction: cells
+	@for corner in tt ss ff; do \
+	  mkdir -p build/runs/gain-$$corner; \
+	  sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@CORNER@|$$corner|" doc/studies/gain_over_vc.sp > build/runs/gain-$$corner/deck.sp; \
+	done
+	@for corner in tt ss ff; do (cd build/runs/gain-$$corner && ngspice -b deck.sp > deck.out 2>&1) & done; wait
+	@for corner in tt ss ff; do \
+	  echo "$$corner 27 C simulated:"; grep '^vc ' build/runs/gain-$$corner/deck.out; \
+	  echo "$$corner 27 C predicted:"; $(THERA) predict --corner $$corner --temp 27 --points 11; \
+	done
+
+# untrimmed input-referred offset over 40 mismatch samples (seeds 1 to 40), tt 27 C, schematic
+study-amplifier-offset: cells
+	@for seed in $$(seq 1 40); do \
+	  mkdir -p build/runs/offset/$$seed; \
+	  sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@SEED@|$$seed|" doc/studies/amplifier_offset.sp > build/runs/offset/$$seed/deck.sp; \
+	done
+	@seq 1 40 | xargs -P $${JOBS:-4} -I{} sh -c 'cd build/runs/offset/{} && ngspice -b deck.sp > deck.out 2>&1'
+	@for seed in $$(seq 1 40); do grep '^seed ' build/runs/offset/$$seed/deck.out || echo "seed $$seed: no figure"; done

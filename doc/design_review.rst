@@ -25,8 +25,10 @@ Findings
      - high
      - The pair is fed from a rail regulated to a replica pair that carries a fixed 1 to 1.5 uA.
        The pass device keeps at least 0.2 V of headroom at ss -40 C.
-     - Not built yet (amplifier sizing checks of Iq and headroom at nine points; the amplifier
-       rows).
+     - ``thera size`` checks Iq (1.000 uA) and the pass device's headroom at nine points
+       (0.232 V at ss -40 C, the least); ``tests/sizing.rs`` runs the tt 27 C point. The rail is
+       regulated at its lower end here (see R17). The amplifier rows run on the schematic at nine
+       points.
    * - R2
      - A follower of the current switch conducts backwards when its far terminal sits on the
        wrong side of X. Downward sweeps then flip VS at -17 nA to -3.5 uA, while upward sweeps
@@ -44,14 +46,19 @@ Findings
      - high
      - Matched, interdigitated stacks, and a trim current per amplifier solved by the
        calibration.
-     - Not built yet (40-sample Monte Carlo in the amplifier study; mismatch samples of the
-       nonlinearity and breakpoint rows).
+     - 40-sample Monte Carlo in ``doc/studies/gain_prediction.md``: sigma 0.55 uA, worst
+       1.52 uA untrimmed at tt 27 C. The ten mismatch samples of the nonlinearity row run on the
+       schematic. ITRIM is a port of ``current_amplifier``; its trim range is not measured yet,
+       and the breakpoint row is not built.
    * - R4
      - With the gain spread of 8 to 1, one VC range needs about 180 uA per output pair.
      - high
      - The regulated resistor of R1, VC referred to a replica of the output device, and
        2 x 15 uA in the budget. The output pair is current-limited beyond +/-1 uA.
-     - Not built yet (supply, gain and nonlinearity rows; the output_pair_w_halved fault).
+     - The gain rows on the schematic of ``current_amplifier`` at nine points (met), the fault
+       ``output_pair_w_halved`` (caught by ``gain_max``), and the project row
+       ``amplifier_supply_current`` (missed, see R18). The current limit is not built
+       (``thera:row:amplifier_current_limit``).
    * - R5
      - With the follower gates tied to a fixed bias, DC sweeps still flip VS within picoamps, so
        a DC-only bench cannot see the feedback.
@@ -64,7 +71,8 @@ Findings
        measure gain or linearity over +/-1 uA.
      - medium
      - The gain and nonlinearity rows are held on the extracted ``current_amplifier``.
-     - Not built yet (gain and nonlinearity benches on ``current_amplifier``).
+     - ``tb/amp_gain.sp`` and ``tb/amp_linearity.sp`` on ``current_amplifier``, read by ``thera
+       measure amplifier``. They run on the schematic until the amplifier is drawn.
    * - R7
      - The fit can ask for a zero weight or a slope outside the gain range.
      - medium
@@ -75,7 +83,8 @@ Findings
      - The supply bench swept IIN with IKNOT at zero, missing ``e`` of 2 uA.
      - medium
      - The supply bench sweeps IIN with IKNOT at both ends of its range.
-     - Not built yet (the LBF supply row).
+     - Not built yet (the LBF supply row). The amplifier's own supply bench holds its input at
+       zero; no amplifier bench drives 2 uA yet (``thera:row:amplifier_current_limit``).
    * - R9
      - A seed set in the control section does not hold a mismatch sample across ``reset``.
      - medium

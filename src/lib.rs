@@ -4,5 +4,6 @@ pub mod cells;
 pub mod devices;
 pub mod geometry;
 pub mod pdk;
+pub mod sizing;
 pub mod spice;
 pub mod views;

@@ -5,6 +5,7 @@ use clap::{Parser, Subcommand};
 
 use thera::cells;
 use thera::pdk;
+use thera::sizing;
 use thera::views;
 
 #[derive(Parser)]
@@ -27,6 +28,27 @@ enum Command {
         #[arg(long, default_value = "sky130A")]
         kit: String,
     },
+    /// Print the gain that the square-law model predicts over the VC range at one corner
+    Predict {
+        /// Process corner of the model library
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Temperature, C
+        #[arg(long, default_value_t = 27.0)]
+        temp: f64,
+        /// VC points from the bottom to the top of the range
+        #[arg(long, default_value_t = 5)]
+        points: usize,
+        /// Folder for the extraction run
+        #[arg(long, default_value = "build/runs/predict")]
+        folder: PathBuf,
+    },
+    /// Check the amplifier's sizing at the nine points and print what failed
+    Size {
+        /// Folder for the extraction runs
+        #[arg(long, default_value = "build/runs/size")]
+        folder: PathBuf,
+    },
     /// Read a bench's run folder and print its figures as `name = value`
     Measure {
         #[command(subcommand)]
@@ -43,6 +65,11 @@ enum Measurement {
         /// Load cases whose DC sweeps are read besides the plain case, by file suffix (for example _r2)
         #[arg(long = "dc-case")]
         cases: Vec<String>,
+    },
+    /// Gain and nonlinearity of the current amplifier from its amp_*.txt sweeps
+    Amplifier {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
     },
 }
 
@@ -70,6 +97,104 @@ fn measure_sign(folder: &Path, cases: &[String]) -> Result<(), String> {
         lines.push(format!("{name}_dc_resolution_na = {:.4}", up.max(down) * 1e9));
     }
     println!("{}", lines.join("\n"));
+    Ok(())
+}
+
+fn measure_amplifier(folder: &Path) -> Result<(), String> {
+    let r = thera::spice::amplifier::measure(folder)?;
+    let figures = [
+        ("gain_max", r.gain_max),
+        ("gain_min", r.gain_min),
+        ("nonlinearity_pct", r.nonlinearity_pct),
+        ("gain_top_vs_high", r.gain_top_vs_high),
+        ("gain_top_vs_low", r.gain_top_vs_low),
+        ("gain_bottom_vs_high", r.gain_bottom_vs_high),
+        ("gain_bottom_vs_low", r.gain_bottom_vs_low),
+        ("nonlinearity_worst_vc", r.nonlinearity_worst_vc),
+    ];
+    for (name, value) in figures {
+        println!("{name} = {value:.6}");
+    }
+    Ok(())
+}
+
+fn models() -> Result<PathBuf, String> {
+    let folder = kit_folder("sky130A")?;
+    Ok(pdk::model_library(folder.parent().unwrap_or(Path::new(".")), "sky130A"))
+}
+
+fn predict(corner: &str, temp: f64, points: usize, folder: &Path) -> Result<(), String> {
+    let cell = cells::CurrentAmplifier::new();
+    let inputs = sizing::Inputs::standard();
+    let run = folder.join(format!("{corner}_{temp}"));
+    let extracted = sizing::extract(&run, &models()?, corner, temp, &cell, &inputs)?;
+    println!("# {corner} {temp} C: predicted gain by equation (5)");
+    println!("{:>8} {:>10}", "vc_v", "gain");
+    for (vc, gain) in sizing::predict(&cell, &inputs, &extracted, points)? {
+        println!("{vc:>8.3} {gain:>10.4}");
+    }
+    Ok(())
+}
+
+/// Nine points, three runs at a time.
+fn size(folder: &Path) -> Result<(), String> {
+    let cell = cells::CurrentAmplifier::new();
+    let inputs = sizing::Inputs::standard();
+    let models = models()?;
+    let points: Vec<(&str, f64)> = ["tt", "ss", "ff"]
+        .iter()
+        .flat_map(|c| [-40.0, 27.0, 125.0].map(|t| (*c, t)))
+        .collect();
+    let mut reports = Vec::new();
+    for chunk in points.chunks(3) {
+        let handles: Vec<_> = chunk
+            .iter()
+            .map(|&(corner, temp)| {
+                let (cell, inputs, models) = (cell.clone(), inputs.clone(), models.clone());
+                let run = folder.join(format!("{corner}_{temp}"));
+                std::thread::spawn(move || {
+                    let extracted = sizing::extract(&run, &models, corner, temp, &cell, &inputs)?;
+                    sizing::check(&cell, &inputs, &extracted, corner, temp)
+                })
+            })
+            .collect();
+        for handle in handles {
+            reports.push(handle.join().map_err(|_| "a sizing run panicked".to_string())??);
+        }
+    }
+    println!(
+        "{:<4} {:>5} {:>8} {:>9} {:>8} {:>9} {:>9} {:>8} {:>10}",
+        "", "temp", "iq_ua", "headroom", "r_kohm", "swing_mv", "top_gain", "bottom", "pair_ua"
+    );
+    let mut failed = false;
+    for r in &reports {
+        println!(
+            "{:<4} {:>5} {:>8.3} {:>9.3} {:>8.1} {:>9.1} {:>9.2} {:>8.3} {:>10.1}",
+            r.corner,
+            r.temp,
+            r.quiescent * 1e6,
+            r.headroom,
+            r.resistance / 1e3,
+            r.swing * 1e3,
+            r.top_gain,
+            r.bottom_gain,
+            r.output_pair_current * 1e6
+        );
+        for failure in &r.failures {
+            println!("     fail: {failure}");
+            failed = true;
+        }
+    }
+    match sizing::check_top_gain(&reports) {
+        Ok(weakest) => println!("top gain at the weakest point: {weakest:.2}"),
+        Err(e) => {
+            println!("fail: {e}");
+            failed = true;
+        }
+    }
+    if failed {
+        return Err("the sizing misses a budget or a limit, listed above".into());
+    }
     Ok(())
 }
 
@@ -107,6 +232,10 @@ fn build(names: &[String], out: &Path, kit: &str) -> Result<(), String> {
         let netlist = spice_dir.join(format!("{name}.spice"));
         std::fs::write(&netlist, views::spice::subcircuit(cell.as_ref()))
             .map_err(|e| format!("cannot write {}: {e}", netlist.display()))?;
+        if !cell.drawn() {
+            println!("{name}: {} (no layout yet)", netlist.display());
+            continue;
+        }
         let shapes = cell.layout().map_err(|e| format!("{name}: {e}"))?;
         let gds = gds_dir.join(format!("{name}.gds"));
         views::gds::write(&gds, &name, &shapes)?;
@@ -119,9 +248,14 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Build { cells, out, kit } => build(cells, out, kit),
+        Command::Predict { corner, temp, points, folder } => predict(corner, *temp, *points, folder),
+        Command::Size { folder } => size(folder),
         Command::Measure {
             what: Measurement::Sign { folder, cases },
         } => run_folder(folder).and_then(|f| measure_sign(&f, cases)),
+        Command::Measure {
+            what: Measurement::Amplifier { folder },
+        } => run_folder(folder).and_then(|f| measure_amplifier(&f)),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -45,18 +45,25 @@ fn netlist_gates(cell: &dyn cells::Cell) -> Vec<(Polarity, i64, i64)> {
     gates
 }
 
+/// The cells that have a layout.
+fn drawn_cells() -> Vec<(&'static str, Box<dyn cells::Cell>)> {
+    cells::cell_names()
+        .into_iter()
+        .map(|name| (name, cells::by_name(name).unwrap()))
+        .filter(|(_, cell)| cell.drawn())
+        .collect()
+}
+
 #[test]
 fn drawn_sizes_equal_the_netlist() {
-    for name in cells::cell_names() {
-        let cell = cells::by_name(name).unwrap();
+    for (name, cell) in drawn_cells() {
         assert_eq!(drawn_gates(cell.as_ref()), netlist_gates(cell.as_ref()), "cell {name}");
     }
 }
 
 #[test]
 fn every_port_is_labelled_on_metal() {
-    for name in cells::cell_names() {
-        let cell = cells::by_name(name).unwrap();
+    for (name, cell) in drawn_cells() {
         let shapes = cell.layout().unwrap();
         for port in cell.ports() {
             let label = shapes

@@ -2,8 +2,10 @@
 //! the same list of devices, so LVS compares like with like.
 
 pub mod channel;
+pub mod current_amplifier;
 pub mod current_switch;
 
+pub use current_amplifier::CurrentAmplifier;
 pub use current_switch::{CurrentSwitch, SwitchVariant};
 
 use crate::devices::{Mos, Polarity, Terminal};
@@ -38,6 +40,12 @@ impl Device {
         }
     }
 
+    /// The same device with its body on another net, such as a well tied to its source.
+    pub fn with_bulk(mut self, net: &str) -> Device {
+        self.bulk = net.to_string();
+        self
+    }
+
     /// The net on one terminal.
     pub fn net(&self, terminal: Terminal) -> &str {
         match terminal {
@@ -59,11 +67,16 @@ pub trait Schematic {
 /// A cell that draws itself.
 pub trait Layout {
     fn layout(&self) -> Result<Shapes, String>;
+
+    /// False for a cell whose layout is not drawn yet; it is built as a schematic only.
+    fn drawn(&self) -> bool {
+        true
+    }
 }
 
 /// Every cell the tool can build, by name.
 pub fn cell_names() -> Vec<&'static str> {
-    vec!["current_switch_feedback"]
+    vec!["current_switch_feedback", "current_amplifier"]
 }
 
 /// A built cell: its schematic and its drawing.
@@ -74,6 +87,7 @@ impl<T: Schematic + Layout> Cell for T {}
 pub fn by_name(name: &str) -> Result<Box<dyn Cell>, String> {
     match name {
         "current_switch_feedback" => Ok(Box::new(CurrentSwitch::new(SwitchVariant::Feedback))),
+        "current_amplifier" => Ok(Box::new(CurrentAmplifier::new())),
         _ => Err(format!(
             "unknown cell '{name}'; the cells are: {}",
             cell_names().join(", ")

@@ -1,5 +1,6 @@
 //! ngspice decks, runs and the reading of what they print.
 
+pub mod amplifier;
 pub mod figures;
 pub mod run;
 pub mod sign;

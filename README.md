@@ -11,10 +11,19 @@ verification half is a set of ngspice testbenches in `tb/` and the sign-off conf
 
 ## Status
 
-Built so far: the inverter-feedback current switch (`current_switch_feedback`), drawn by the
-generator and checked by `signoff` in DRC, LVS and extraction, with its own rows for sign
-resolution and supply current. Everything that is not met or not built yet is listed, with its
-reason, in `signoff/pending`.
+Built so far:
+
+| Cell | State |
+|---|---|
+| `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction, with its own rows for sign resolution and supply current |
+| `current_amplifier` | Schematic only. The locked gain and nonlinearity rows and an own supply row run on the schematic at nine points; the gain rows are met, nonlinearity and supply are not yet |
+
+Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
+
+The amplifier is sized by a square-law model whose parameters `thera` fits from single-device
+ngspice runs at the currents the devices carry (`src/sizing.rs`, equations (5) and (6) of
+"Current-Mode Piecewise-Linear Function Generators" in single-rail form). The model against the
+simulated gain is in `doc/studies/gain_prediction.md`.
 
 ## Commands
 
@@ -25,7 +34,11 @@ reason, in `signoff/pending`.
 
 `bash .ci/run` runs `make check` after installing what it needs, and prints `signoff/pending`.
 `make study-load-level` repeats the run behind review finding R12 in `doc/design_review.rst`.
-`thera build --help` and `thera measure --help` list the tool's options.
+`make study-gain-prediction` and `make study-amplifier-offset` repeat the two amplifier studies.
+`thera predict --corner C --temp T` prints the predicted gain over the VC range, and `thera size`
+checks the amplifier's Iq, headroom, gate swing, top gain and output-pair budget at the nine
+points (it exits non-zero while a budget is missed). `thera build --help` and `thera measure
+--help` list the tool's options.
 
 ## Tools the project needs
 
@@ -33,6 +46,7 @@ reason, in `signoff/pending`.
 |---|---|
 | Rust (cargo) | The `thera` tool and its tests |
 | ngspice | Every simulation, with `libs.tech/combined/sky130.lib.spice` from the kit |
+| Python 3 with numpy | The independent readings in `tests/cases/` (`numpy_reading.py`, `equation5.py`); their printouts are committed beside them |
 | Magic, netgen, KLayout | Run by `signoff` for DRC, LVS and extraction |
 | `signoff` | The project's sign-off. Its last line must read `SIGNOFF PASS` for anything to count as signed off; `SIGNOFF OPEN` means that every failure is on the pending list |
 | SKY130A | The process kit, found through `PDK_ROOT` |
