@@ -33,6 +33,9 @@ pub struct CurrentAmplifier {
     pub follower_gate: Mos,
     pub follower_gate_sink: Mos,
     pub follower_shunt: Mos,
+    /// Gate capacitance on the follower's node N, about 0.5 pF. Without it the loop rings at 14 to
+    /// 21 MHz at the top of VC, which no DC bench shows.
+    pub follower_compensation: Mos,
     pub steering_tail: Mos,
     pub steering: Mos,
     /// Keeps a few nanoamperes in the replica at the bottom of VC, so that the gain there is small
@@ -64,6 +67,7 @@ impl CurrentAmplifier {
             follower_gate: Mos::new(4000, 500, 1),
             follower_gate_sink: Mos::new(10_000, 1000, 1),
             follower_shunt: Mos::new(20_000, 500, 1),
+            follower_compensation: Mos::new(8000, 8000, 1),
             steering_tail: Mos::new(20_000, 1000, 1),
             steering: Mos::new(1000, 1000, 1),
             floor: Mos::new(420, 8000, 1),
@@ -139,6 +143,7 @@ impl Schematic for CurrentAmplifier {
             Device::new("MSN", N, self.follower_gate, "VDD", "N", "NG"),
             Device::new("MSNB", N, self.follower_gate_sink, "NG", "IBQ", "VSS"),
             Device::new("MF", N, self.follower_shunt, "VF", "NG", "VSS"),
+            Device::new("MCN", N, self.follower_compensation, "VSS", "N", "VSS"),
             // gain control: VC steers a share of a tail current into the replica
             Device::new("MST", N, self.steering_tail, "ST", "IBQ", "VSS"),
             Device::new("MSA", N, self.steering, "GC", "VC", "ST"),

@@ -54,13 +54,13 @@ seed` in the netlist, `tt_mm`).
 
 | Figure | Value |
 |---|---|
-| mean | 0.18 uA |
-| sigma | 0.55 uA |
-| least, seed 20 | -1.00 uA |
-| greatest, seed 36 | 1.52 uA |
+| mean | 0.17 uA |
+| sigma | 0.53 uA |
+| least, seed 20 | -1.22 uA |
+| greatest, seed 36 | 1.61 uA |
 
-The same 40 samples show how much the gain itself moves with mismatch. It has a mean of 10.4 and
-a sigma of 3.9, with a range from 5.2 (seed 6) to 14.9 (seed 3), and 8 of the 40 samples fall
+The same 40 samples show how much the gain itself moves with mismatch. It has a mean of 10.2 and
+a sigma of 3.6, with a range from 3.0 (seed 27) to 19.9 (seed 24), and 9 of the 40 samples fall
 under 8. The output pair and its replica MOR run in weak inversion, so a threshold mismatch
 between them scales the output current exponentially. The locked gain rows run no mismatch
 samples, so no sign-off row sees this, and it is listed in `signoff/pending` as
