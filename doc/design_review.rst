@@ -173,7 +173,7 @@ Findings
      - Not built yet: ``thera:row:amplifier_output_compliance``.
    * - R21
      - Nonlinearity misses 2 % at 8 of 9 points without mismatch (worst 3.70 %) and reaches
-       6.49 % with mismatch (tt -40 C, sample 9). The reviewer suspects drain-induced barrier
+       6.86 % with mismatch (tt -40 C, sample 9, CI sign-off run). The reviewer suspects drain-induced barrier
        lowering in the short copy devices MCU and MCC and in the short output mirror, which
        see other drain voltages than the devices they copy; this was not isolated.
      - high
