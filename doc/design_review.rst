@@ -28,8 +28,10 @@ Findings
      - high
      - The pair is fed from a rail regulated to a replica pair that carries a fixed 1 to 1.5 uA.
        The pass device keeps at least 0.2 V of headroom at ss -40 C.
-     - ``thera size`` checks Iq (1.000 uA) and the pass device's headroom at nine points
-       (0.232 V at ss -40 C, the least); ``tests/sizing.rs`` runs the tt 27 C point. The rail is
+     - ``thera size`` checks the pass device's headroom at nine points (0.232 V at ss -40 C,
+       the least); ``tests/sizing.rs`` runs the tt 27 C point. Iq is the bias input through a
+       1:1 mirror, and the sizing refuses a bias outside 1 to 1.5 uA; the mirror's own error is
+       not modelled. The rail is
        regulated at its lower end here (see R17). The amplifier rows run on the schematic at nine
        points.
    * - R2

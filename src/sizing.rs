@@ -248,8 +248,9 @@ pub struct Report {
     pub failures: Vec<String>,
 }
 
-/// Checks one corner: Iq, the headroom of the pass device, the output pair's swing against its
-/// linear range at every VC point, and the output pair's current against its budget.
+/// Checks one corner: the headroom of the pass device, the output pair's swing against its
+/// linear range at every VC point, and the output pair's current against its budget. Iq is the
+/// bias input through a 1:1 mirror, so its window is checked on the inputs.
 pub fn check(
     cell: &CurrentAmplifier,
     inputs: &Inputs,
@@ -264,9 +265,6 @@ pub fn check(
     let thermal = 8.617e-5 * (temp + 273.15);
     let mut failures = Vec::new();
 
-    if resistor.quiescent < IQ_WINDOW.0 * 0.999 || resistor.quiescent > IQ_WINDOW.1 * 1.001 {
-        failures.push(format!("Iq {:.3} uA outside its window", resistor.quiescent * 1e6));
-    }
     let headroom = VDD - rail;
     if headroom < HEADROOM {
         failures.push(format!(
@@ -334,9 +332,9 @@ pub fn choose_replica(
     target: f64,
 ) -> Result<Mos, String> {
     inputs.check()?;
+    // equation (5) is linear in the overdrive
     let rail = rail_for(extracted.resistor, inputs.bias);
-    let needed_overdrive = target * (rail - 2.0 * extracted.resistor.vt)
-        / (2.0 * (extracted.output.beta / extracted.resistor.beta) * (extracted.resistor.beta / extracted.root.beta).sqrt());
+    let needed_overdrive = target / gain(extracted.output, extracted.resistor, extracted.root, 1.0, rail);
     let needed_current = extracted.output.beta / 2.0 * needed_overdrive * needed_overdrive;
     if 2.0 * needed_current > inputs.output_pair_budget {
         return Err(format!(

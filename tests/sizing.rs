@@ -69,7 +69,8 @@ fn typical_corner_is_sized_with_headroom() {
     let extracted = sizing::extract(&folder, &models, "tt", 27.0, &cell, &inputs).unwrap();
     let report = sizing::check(&cell, &inputs, &extracted, "tt", 27.0).unwrap();
     assert!(report.headroom > sizing::HEADROOM, "{report:?}");
-    assert!((report.quiescent - 1e-6).abs() < 1e-12, "{report:?}");
+    // equation (6) with 1 uA and an overdrive near 0.12 V gives about 30 kOhm
+    assert!(report.resistance > 15e3 && report.resistance < 60e3, "{report:?}");
     assert!(report.top_gain > 5.0 && report.top_gain < 20.0, "{report:?}");
     // the square law reads high in weak inversion, so the bottom is only bounded loosely
     assert!(report.bottom_gain < report.top_gain / 10.0, "{report:?}");

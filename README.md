@@ -36,8 +36,8 @@ simulated gain is in `doc/studies/gain_prediction.md`.
 `make study-load-level` repeats the run behind review finding R12 in `doc/design_review.rst`.
 `make study-gain-prediction` and `make study-amplifier-offset` repeat the two amplifier studies.
 `thera predict --corner C --temp T` prints the predicted gain over the VC range, and `thera size`
-checks the amplifier's Iq, headroom, gate swing, top gain and output-pair budget at the nine
-points (it exits non-zero while a budget is missed). `thera build --help` and `thera measure
+checks the amplifier's headroom, gate swing, top gain and output-pair budget at the nine points
+(Iq is the bias input, whose window the sizing checks on its inputs) (it exits non-zero while a budget is missed). `thera build --help` and `thera measure
 --help` list the tool's options.
 
 ## Tools the project needs
