@@ -3,7 +3,7 @@ CARGO ?= cargo
 THERA := build/bin/thera
 CONFIGS := signoff/lbf.toml signoff/gmc.toml
 
-.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset
+.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset study-switch-crossing
 
 all: cells
 
@@ -53,3 +53,20 @@ study-amplifier-offset: cells
 	done
 	@seq 1 40 | xargs -P $${JOBS:-4} -I{} sh -c 'cd build/runs/offset/{} && ngspice -b deck.sp > deck.out 2>&1'
 	@for seed in $$(seq 1 40); do grep '^seed ' build/runs/offset/$$seed/deck.out || echo "seed $$seed: no figure"; done
+
+# R14: the sign bench (steps from +/-1 and +/-2 uA) on the extracted switch at sf and fs, -40 C,
+# mismatch seeds 1 to 10. Needs the netlist that a signoff run extracts.
+CROSSING_NETLIST := build/signoff/lbf/netlists/current_switch_feedback.spice
+study-switch-crossing: cells
+	@test -f $(CROSSING_NETLIST) || { echo "no extracted netlist: run signoff first" >&2; exit 1; }
+	@for corner in sf fs; do for seed in $$(seq 1 10); do \
+	  run=build/runs/crossing/$$corner-$$seed; mkdir -p $$run; \
+	  sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@CORNER@|$$corner|" -e "s|@SEED@|$$seed|" \
+	      -e "s|@NETLIST@|$(abspath $(CROSSING_NETLIST))|" doc/studies/switch_crossing_header.sp > $$run/deck.sp; \
+	  tail -n +2 tb/switch_sign.sp >> $$run/deck.sp; \
+	done; done
+	@ls -d build/runs/crossing/*-* | xargs -P $${JOBS:-4} -I{} sh -c 'cd {} && ngspice -b deck.sp > deck.out 2>&1'
+	@for corner in sf fs; do for seed in $$(seq 1 10); do \
+	  echo "$$corner -40 C seed $$seed:"; \
+	  figures=$$($(THERA) measure sign build/runs/crossing/$$corner-$$seed --dc low=_low) && echo "$$figures" | sed 's/^/  /' || echo "  no figure"; \
+	done; done

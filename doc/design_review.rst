@@ -4,10 +4,16 @@ Design review
 Faults found in the LBF plan before it was built are kept here, with the test or run that
 covers each one. Findings R1 to R9 come from the first review of the plan. R10 and
 R11 come from a second reading of the plan and the specification, in which nothing was
-simulated. R12 was found while the first switch was built. R17 and R18 were found while the amplifier was
+simulated. R12 was found while the first switch was built. R13 to R16 come from the review of
+the changed plan for the switch terminals, in which the reviewer ran ngspice on a sketch of the
+mirror-fed switch. R17 and R18 were found while the amplifier was
 built, and R19 to R25 come from a review of the amplifier as built, given with the requirements
 and the plan to one reviewer who had no part in it and who worked every case in ngspice on the
-schematic (ideal bias currents). "Not built yet" means that the
+schematic (ideal bias currents). R26 to R30 were found while the switch was repaired (R12): R26,
+R27 and R30 while it was sized on a schematic sketch, and R28, R29 and the leakage part of R27 by
+one reviewer who had no part in it, given the requirements, the plan and the sketch, and who ran
+ngspice on the sketch with and without diffusion areas and on the extracted switch of that time
+(2455 um2 layout). "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
 Findings
@@ -121,15 +127,58 @@ Findings
      - A follower can only pass current downhill. The positive path of a switch ends below X,
        and a load held at 0.9 V takes no current from it: the valve then blocks instead of
        conducting. The plan's amplifier input node sits near 0.9 V. In ``make
-       study-load-level`` (ngspice, tt 27 C, schematic of ``current_switch_feedback``, +1 uA
-       in) OUTP at 0.9 V took -1.8 pA while X rose to 2.43 V, and OUTP at 0 V took 1.000 uA
-       with X at 0.81 V.
+       study-load-level`` on the valve switch (ngspice, tt 27 C, schematic, +1 uA in) OUTP at
+       0.9 V took -1.8 pA while X rose to 2.43 V, and OUTP at 0 V took 1.000 uA with X at
+       0.81 V.
      - high
-     - Open. The switch bench holds OUTP at 0 V and OUTN at VDD. The amplifier's input for the
-       positive path must sit below the valve's clamp, or the positive path must be folded.
-       This changes the LBF architecture, which must go through a review of its own before the
-       amplifier is built.
-     - Not built yet. Listed as ``thera:review:switch_load_levels``.
+     - Fixed. The valves and their bias replicas are gone. The PMOS follower drains into a
+       diode-connected NMOS mirror whose output is OUTP, and the NMOS follower is fed from a
+       diode-connected PMOS mirror whose output is OUTN, so neither path can pass current of the
+       wrong sign whatever the terminal levels. The same study on the repaired schematic:
+       OUTP at 0.9 V sinks 1.008 uA with X at 0.76 V. At 0 V the mirror output has no headroom
+       and passes nothing, which lies outside the terminals' range of 0.5 to 0.9 V.
+     - The rows of ``current_switch_feedback`` in ``signoff/lbf.toml`` on the extracted switch
+       at nine points, with both terminals at 0.9 V: sign resolution from DC sweeps and from
+       steps of +/-1 and +/-2 uA (ten samples), DC sweeps alone, routed-current error at
+       +/-0.1, +/-1 and +/-2 uA (ten samples), deviation from the least-squares line, wrong-sign
+       current and supply less signal; and DC sweeps with both terminals at 0.5 V, and the change
+       of the routed current between 0.9 V and 0.5 V.
+   * - R13
+     - At the knot both rectifiers carry ``h``, and the output changes over from S1's mirror to
+       S2's. Twenty S1/S2 pairs with separate mirrors at tt with mismatch (``h`` = 2 uA, outputs
+       at 0.9 V) stepped by 103 nA one sigma and 203 nA worst.
+     - high
+     - S1 and S2 have no mirrors of their own. VS steers the active side's follower current into
+       one shared output mirror and the other side's into a dump diode.
+     - Not built yet: the LBF bench that reads the output on both sides of the knot in 1 nA
+       steps with mismatch, and the breakpoint row. Listed as ``thera:row:knot_continuity``.
+       The decision core of ``current_switch_feedback`` is its own part (``DecisionCore``), so
+       that S1 and S2 can take it without the mirrors.
+   * - R14
+     - The NMOS diode lifts the PMOS follower's drain to about 0.65 V at full scale, so X
+       climbs further above the trip point and the step back from +2 uA takes longer at sf
+       -40 C (9.5 us to valid at -1 nA in the sketch of the plan review).
+     - medium
+     - A wide PMOS follower (4 x 6/0.15 um here, on one gate bar).
+     - The crossing case, run outside CI: ``make study-switch-crossing`` (sf and fs at -40 C,
+       ten mismatch samples, steps from +/-1 and +/-2 uA, extracted switch), reported in
+       ``doc/corners.md``. The step rows at tt, ss and ff run in CI.
+   * - R15
+     - A plain output mirror makes IOUT depend on the pin voltage: through an NMOS output switch
+       the delivered ratio at 1 uA went from 0.977 to 0.982 at 0.5 V to 1.036 to 1.053 at
+       1.79 V.
+     - medium
+     - The shared output mirror is cascoded, and WSIGN switches the cascodes.
+     - Not built yet: an LBF row sweeping IOUTP and IOUTN from 0.5 V to VDD. Listed as
+       ``thera:row:output_compliance``.
+   * - R16
+     - The S0 cell used as S1, with its OUTN returned to VSS, drew 12.0 uA at -6 uA, so S1 and
+       S2 would draw their discarded current twice.
+     - medium
+     - The NMOS follower drains of S1 and S2 are tied to VDD, and the signal line is recounted
+       with the amplifier output limited at 12 uA.
+     - Not built yet: the LBF supply row with both VC at the top, IPEAK at 2 uA and ``|e|`` at
+       2 uA, which stands under ``lbf:spec:supply_current*``.
    * - R17
      - pfet_01v8 of 0.15 um needs 0.78 V at 1 uA at ss -40 C even at W = 24 um, so two resistor
        diodes in series leave a pass device at most about 0.24 V, and the resistor runs in weak
@@ -211,6 +260,54 @@ Findings
      - low
      - Open.
      - The gain rows on the schematic; ``thera:row:amplifier_current_limit``.
+
+   * - R26
+     - A plain diode-connected NMOS mirror routes +0.1 uA with an error of 4 to 5 % when OUTP
+       sits at 0.9 V, because its diode sits near 0.55 V and the output's drain voltage
+       modulates it (schematic sketch, nine points plus sf and fs).
+     - high
+     - Each side of the NMOS mirror is a self-cascode: long lower devices on a strong upper
+       pair with the same gate, so that both lower drains sit at the same level.
+     - ``switch_route_error`` and ``switch_route_error_nominal``.
+   * - R27
+     - Junction leakage of the diffusion on OUTP at 125 C passes as wrong-sign current. With
+       four cascode fingers on OUTP the extracted switch sank 0.29 to 0.32 nA at OUTP for
+       every negative input at 125 C (0.36 nA at sf), against 0.2 nA. A sketch without
+       diffusion areas read about a quarter of that.
+     - high
+     - The output cascode has two fingers on one drain column, and the lower mirror devices
+       are kept near W/L = 1 for their off current. The reviewer's alternative, a small NMOS
+       switch gated by VS in series with OUTP, is not built. Figures are quoted only from
+       extracted runs or from sketches with diffusion areas.
+     - ``switch_wrong_sign_current``.
+   * - R28
+     - On the extracted switch the decision node X carried 34 fF of wiring: the 8 um gate of
+       Inv1's pfet ran as poly over 12 um of well to the row's shared contact line (X to VDD
+       15 fF), and X and G straps ran side by side (5.7 fF, which G's swing of about 1 V
+       multiplies). The step from +2 uA to -1 nA at ss -40 C then took 9.9 us, and six of
+       twenty samples missed 10 us.
+     - high
+     - The generator places each transistor's gate contacts just above its own diffusion and
+       lines the rows up on their channel side, so narrow devices reach the channel on short
+       met1; the decision core is placed first and together. X now carries about 11 fF of
+       wiring.
+     - ``switch_sign_resolution`` and ``switch_sign_resolution_nominal`` (steps from +/-1 and
+       +/-2 uA at nine points, ten samples at tt).
+   * - R29
+     - With the extracted parasitics the R14 crossing case fails at sf -40 C: from +2 uA to
+       -1 nA, VS was valid only after 14.2 us, and every one of twenty samples missed 10 us.
+     - medium
+     - Partly R28. What remains is in ``doc/corners.md``.
+     - ``make study-switch-crossing``, outside CI; a miss there stays listed.
+   * - R30
+     - With Inv1's trip point lowered for the PMOS diode's headroom (1/2 and 0.42/16 um in the
+       sketch), G reached only 0.84 V at -1 nA at ff 125 C, below the 0.93 V at which the valve
+       design's VS buffer (0.42/16 and 2 x 2/2 um) trips, so small negative inputs read as
+       positive. With Inv1 as built (0.42/3 and 0.42/8 um) that buffer would leave 32 mV there.
+     - high
+     - A buffer of 0.42/8 and 0.42/2 um, which trips at 0.79 V at 125 C (tt, ss and ff), 84 mV
+       above G at +1 nA and 177 mV below G at -1 nA at ff 125 C (schematic sketch).
+     - The sign rows at 125 C, DC and steps.
 
 Rules for blocks not built yet
 ------------------------------

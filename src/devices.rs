@@ -87,9 +87,11 @@ pub enum Terminal {
 }
 
 /// Where a terminal's strap starts: its column and the bottom end of the met1 above its contact.
+/// `index` counts diffusion columns from the left for a source or drain, and fingers for a gate.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Pin {
     pub terminal: Terminal,
+    pub index: usize,
     pub x: i64,
     pub y: i64,
 }
@@ -127,9 +129,31 @@ const fn max(a: i64, b: i64) -> i64 {
     if a > b { a } else { b }
 }
 
-/// Width of a transistor's diffusion along x.
+/// Width of a transistor's diffusion along x, every finger with a gate contact of its own.
 pub fn diffusion_length(mos: &Mos) -> i64 {
-    let gap = contact_gap(mos.length);
+    strip_length(mos, &vec![false; mos.fingers as usize])
+}
+
+/// True when every finger of several hangs on one gate bar. Such a transistor has no gate strap
+/// between its diffusion columns, so the columns close up to the contact rule and the gate
+/// contact moves past the last column.
+pub fn compact(joined: &[bool]) -> bool {
+    joined.len() > 1 && joined.iter().all(|j| *j)
+}
+
+/// Distance from a gate edge to the diffusion contact beside it, for a strip of fingers.
+pub fn finger_gap(mos: &Mos, joined: &[bool]) -> i64 {
+    if compact(joined) {
+        let for_pitch = (COLUMN_PITCH - mos.length - pdk::LICON_1_SIZE + 1) / 2;
+        pdk::snap_up(pdk::LICON_11_TO_GATE.max(for_pitch))
+    } else {
+        contact_gap(mos.length)
+    }
+}
+
+/// Width of a strip's diffusion along x.
+pub fn strip_length(mos: &Mos, joined: &[bool]) -> i64 {
+    let gap = finger_gap(mos, joined);
     let fingers = mos.fingers as i64;
     2 * (END_ENCLOSURE + pdk::LICON_1_SIZE + gap)
         + fingers * mos.length
@@ -145,10 +169,18 @@ fn contact_rows(width: i64) -> i64 {
 /// Draws the diffusion, gates, contacts and the met1 landings of one transistor. Implants and wells
 /// are drawn by the row that holds it, so that neighbours share them.
 pub fn draw_mos(mos: &Mos, gate_contact_y: i64) -> MosLayout {
+    draw_fingers(mos, &vec![false; mos.fingers as usize], gate_contact_y)
+}
+
+/// Draws a strip of fingers on one diffusion. Fingers marked in `joined` share one gate: their
+/// poly pads are run together into a bar and only the first of them gets a contact and a pin.
+/// Every other finger has a gate contact and pin of its own.
+pub fn draw_fingers(mos: &Mos, joined: &[bool], gate_contact_y: i64) -> MosLayout {
+    assert_eq!(joined.len(), mos.fingers as usize, "one flag a finger");
     let mut shapes = Shapes::new();
     let mut pins = Vec::new();
-    let gap = contact_gap(mos.length);
-    let length = diffusion_length(mos);
+    let gap = finger_gap(mos, joined);
+    let length = strip_length(mos, joined);
     let diffusion = Rect::new(0, 0, length, mos.width);
     shapes.add(pdk::DIFF, diffusion);
     assert!(gate_contact_y >= mos.width + GATE_CONTACT_RISE, "gate contact too close to diffusion");
@@ -160,7 +192,7 @@ pub fn draw_mos(mos: &Mos, gate_contact_y: i64) -> MosLayout {
     let first = first - first % pdk::GRID;
     let li_extra = pdk::LI_5_ENC_ONE_DIR + pdk::GRID;
     let mut x = END_ENCLOSURE + pdk::LICON_1_SIZE / 2;
-    for column in 0..=mos.fingers {
+    for column in 0..=mos.fingers as usize {
         for row in 0..rows {
             let y0 = first + row * (pdk::LICON_1_SIZE + pdk::LICON_2_SPACE);
             shapes.add(
@@ -180,48 +212,50 @@ pub fn draw_mos(mos: &Mos, gate_contact_y: i64) -> MosLayout {
         let terminal = if column % 2 == 0 { Terminal::Source } else { Terminal::Drain };
         pins.push(Pin {
             terminal,
+            index: column,
             x,
             y: mcon_y - pdk::CT_1_SIZE / 2 - pdk::M1_5_ENC_MCON_ONE_DIR,
         });
         x += pdk::LICON_1_SIZE + 2 * gap + mos.length;
     }
 
-    // gates with a contact each
+    // gates, each with a contact unless it hangs on the shared bar
     let licon_top = gate_contact_y + pdk::LICON_1_SIZE / 2;
     let poly_top = licon_top + pdk::LICON_8A_POLY_ENC_ONE_DIR;
+    let pad_y0 = gate_contact_y - pdk::LICON_1_SIZE / 2 - pdk::LICON_8A_POLY_ENC_ONE_DIR;
+    let pad_width = mos.length.max(pdk::LICON_1_SIZE + 2 * pdk::LICON_8_POLY_ENC);
+    let first_joined = joined.iter().position(|j| *j);
+    let last_joined = joined.iter().rposition(|j| *j);
+    if let (Some(a), Some(b)) = (first_joined, last_joined) {
+        assert!(joined[a..=b].iter().all(|j| *j), "the fingers on the gate bar must be neighbours");
+    }
+    let mut bar: Option<Rect> = None;
     let mut gate_x0 = END_ENCLOSURE + pdk::LICON_1_SIZE + gap;
-    for _ in 0..mos.fingers {
+    for finger in 0..mos.fingers as usize {
         let gate_x1 = gate_x0 + mos.length;
         let centre = (gate_x0 + gate_x1) / 2;
-        shapes.add(
-            pdk::POLY,
-            Rect::new(gate_x0, -pdk::POLY_8_ENDCAP, gate_x1, poly_top),
-        );
-        let pad_width = mos.length.max(pdk::LICON_1_SIZE + 2 * pdk::LICON_8_POLY_ENC);
-        let pad = Rect::new(
-            centre - pad_width / 2,
-            gate_contact_y - pdk::LICON_1_SIZE / 2 - pdk::LICON_8A_POLY_ENC_ONE_DIR,
-            centre - pad_width / 2 + pad_width,
-            poly_top,
-        );
+        shapes.add(pdk::POLY, Rect::new(gate_x0, -pdk::POLY_8_ENDCAP, gate_x1, poly_top));
+        let pad = Rect::new(centre - pad_width / 2, pad_y0, centre - pad_width / 2 + pad_width, poly_top);
         shapes.add(pdk::POLY, pad);
-        shapes.add(pdk::LICON, Rect::centred(centre, gate_contact_y, pdk::LICON_1_SIZE, pdk::LICON_1_SIZE));
-        shapes.add(
-            pdk::LI,
-            Rect::centred(
-                centre,
-                gate_contact_y,
-                pdk::LI_1_WIDTH,
-                pdk::LICON_1_SIZE + 2 * pdk::LI_5_ENC_ONE_DIR,
-            ),
-        );
-        geometry::mcon(&mut shapes, centre, gate_contact_y);
-        pins.push(Pin {
-            terminal: Terminal::Gate,
-            x: centre,
-            y: gate_contact_y - pdk::CT_1_SIZE / 2 - pdk::M1_5_ENC_MCON_ONE_DIR,
-        });
+        if joined[finger] {
+            bar = Some(bar.map_or(pad, |b| b.union(&pad)));
+        }
+        if !joined[finger] || (first_joined == Some(finger) && !compact(joined)) {
+            pins.push(gate_contact(&mut shapes, centre, gate_contact_y, finger));
+        }
         gate_x0 = gate_x1 + 2 * gap + pdk::LICON_1_SIZE;
+    }
+    if let Some(mut bar) = bar {
+        if compact(joined) {
+            // the one gate contact sits a column pitch past the last diffusion column
+            let last_column = END_ENCLOSURE + pdk::LICON_1_SIZE / 2
+                + mos.fingers as i64 * (pdk::LICON_1_SIZE + 2 * gap + mos.length);
+            let centre = last_column + COLUMN_PITCH;
+            let contact_pad = pdk::LICON_1_SIZE + 2 * pdk::LICON_8_POLY_ENC;
+            bar = bar.union(&Rect::new(centre - contact_pad / 2, pad_y0, centre + contact_pad / 2, poly_top));
+            pins.push(gate_contact(&mut shapes, centre, gate_contact_y, first_joined.unwrap()));
+        }
+        shapes.add(pdk::POLY, bar);
     }
 
     MosLayout {
@@ -229,6 +263,19 @@ pub fn draw_mos(mos: &Mos, gate_contact_y: i64) -> MosLayout {
         pins,
         diffusion,
         gate_contact_y,
+    }
+}
+
+/// A gate contact with its li and met1 landing, and its pin.
+fn gate_contact(shapes: &mut Shapes, x: i64, y: i64, finger: usize) -> Pin {
+    shapes.add(pdk::LICON, Rect::centred(x, y, pdk::LICON_1_SIZE, pdk::LICON_1_SIZE));
+    shapes.add(pdk::LI, Rect::centred(x, y, pdk::LI_1_WIDTH, pdk::LICON_1_SIZE + 2 * pdk::LI_5_ENC_ONE_DIR));
+    geometry::mcon(shapes, x, y);
+    Pin {
+        terminal: Terminal::Gate,
+        index: finger,
+        x,
+        y: y - pdk::CT_1_SIZE / 2 - pdk::M1_5_ENC_MCON_ONE_DIR,
     }
 }
 
@@ -304,6 +351,29 @@ pub fn tap_strip_inset(shapes: &mut Shapes, rect: Rect, along_x: bool, inset: i6
     met1
 }
 
+/// A tap strip along x with contacts and li only, so that met1 can cross it. Its cuts keep
+/// `inset` clear at both ends, where it meets the ring.
+pub fn tap_strip_li(shapes: &mut Shapes, rect: Rect, inset: i64) {
+    shapes.add(pdk::TAP, rect);
+    let pitch = pdk::LICON_1_SIZE + pdk::LICON_2_SPACE;
+    let end = pdk::LICON_5A_DIFF_ENC.max(pdk::LICON_7_TAP_ENC_ONE_DIR);
+    let length = rect.width() - 2 * inset;
+    let count = (length - 2 * end + pdk::LICON_2_SPACE) / pitch;
+    let used = count * pitch - pdk::LICON_2_SPACE;
+    let offset = rect.x0 + inset + (length - used) / 2;
+    let offset = offset - offset.rem_euclid(pdk::GRID);
+    let across = rect.centre().1;
+    for i in 0..count {
+        let a = offset + i * pitch;
+        shapes.add(
+            pdk::LICON,
+            Rect::new(a, across - pdk::LICON_1_SIZE / 2, a + pdk::LICON_1_SIZE, across + pdk::LICON_1_SIZE / 2),
+        );
+    }
+    let li_half = pdk::LICON_1_SIZE / 2 + pdk::LI_5_ENC_ONE_DIR;
+    shapes.add(pdk::LI, Rect::new(rect.x0, across - li_half, rect.x1, across + li_half));
+}
+
 /// A closed tap ring of strips `TAP_WIDTH` wide, inside `outer`, with its implant. Returns the
 /// met1 of its four sides: bottom, top, left, right.
 pub fn tap_ring(shapes: &mut Shapes, outer: Rect, implant: pdk::Layer) -> Vec<Rect> {
@@ -353,6 +423,22 @@ mod tests {
         assert!(gate.x0 - drawn.diffusion.x0 >= pdk::POLY_7_DIFF_EXT);
         assert!(drawn.diffusion.x1 - gate.x1 >= pdk::POLY_7_DIFF_EXT);
         assert_eq!(drawn.diffusion.x1, diffusion_length(&mos));
+    }
+
+    #[test]
+    fn fingers_on_one_bar_close_up_and_share_one_contact() {
+        let mos = Mos::new(6000, 150, 4);
+        let alone = draw_fingers(&mos, &[false; 4], 6000 + GATE_CONTACT_RISE);
+        let joined = draw_fingers(&mos, &[true; 4], 6000 + GATE_CONTACT_RISE);
+        assert!(joined.diffusion.x1 < alone.diffusion.x1);
+        assert_eq!(joined.diffusion.x1, strip_length(&mos, &[true; 4]));
+        let gates: Vec<&Pin> = joined.pins.iter().filter(|p| p.terminal == Terminal::Gate).collect();
+        assert_eq!(gates.len(), 1);
+        // the contact sits past the diffusion, and every column keeps its pitch
+        assert!(gates[0].x > joined.diffusion.x1);
+        let mut xs: Vec<i64> = joined.pins.iter().map(|p| p.x).collect();
+        xs.sort();
+        assert!(xs.windows(2).all(|w| w[1] - w[0] >= COLUMN_PITCH), "{xs:?}");
     }
 
     #[test]

@@ -62,9 +62,24 @@ enum Measurement {
     Sign {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
-        /// Load cases whose DC sweeps are read besides the plain case, by file suffix (for example _r2)
-        #[arg(long = "dc-case")]
-        cases: Vec<String>,
+        /// DC sweeps sign_dc_up{SUFFIX}.txt and sign_dc_down{SUFFIX}.txt to print as
+        /// NAME_dc_resolution_na; the suffix may be empty (for example r2= or low=_low)
+        #[arg(long = "dc", value_name = "NAME=SUFFIX", value_parser = dc_case)]
+        cases: Vec<(String, String)>,
+    },
+    /// Current routed to OUTP and OUTN from route.txt
+    Route {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+        /// Also read route_low.txt, the sweep at the other terminal level, and print how far the
+        /// routed current moves
+        #[arg(long)]
+        level: bool,
+    },
+    /// Supply current beyond the signal from supply_coarse.txt and supply_fine.txt, in uA
+    Supply {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
     },
     /// Gain and nonlinearity of the current amplifier from its amp_*.txt sweeps
     Amplifier {
@@ -83,7 +98,21 @@ fn run_folder(folder: &Option<PathBuf>) -> Result<PathBuf, String> {
     }
 }
 
-fn measure_sign(folder: &Path, cases: &[String]) -> Result<(), String> {
+fn dc_case(text: &str) -> Result<(String, String), String> {
+    let (name, suffix) = text.split_once('=').ok_or("expected NAME=SUFFIX")?;
+    let mut chars = name.chars();
+    let named = matches!(chars.next(), Some(c) if c.is_ascii_alphabetic())
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !named {
+        return Err(format!("'{name}' is not a figure name"));
+    }
+    if !suffix.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
+        return Err(format!("'{suffix}' is not a file suffix"));
+    }
+    Ok((name.to_string(), suffix.to_string()))
+}
+
+fn measure_sign(folder: &Path, cases: &[(String, String)]) -> Result<(), String> {
     let plain = thera::spice::sign::measure(folder, "")?;
     let mut lines = vec![
         format!("dc_up_resolution_na = {:.4}", plain.dc_up * 1e9),
@@ -91,12 +120,34 @@ fn measure_sign(folder: &Path, cases: &[String]) -> Result<(), String> {
         format!("step_resolution_na = {:.4}", plain.step * 1e9),
         format!("resolution_na = {:.4}", plain.worst() * 1e9),
     ];
-    for case in cases {
-        let name = case.trim_start_matches('_');
-        let (up, down) = thera::spice::sign::measure_dc(folder, case)?;
+    for (k, (name, suffix)) in cases.iter().enumerate() {
+        if cases[..k].iter().any(|(other, _)| other == name) {
+            return Err(format!("--dc names '{name}' twice"));
+        }
+        let (up, down) = thera::spice::sign::measure_dc(folder, suffix)?;
         lines.push(format!("{name}_dc_resolution_na = {:.4}", up.max(down) * 1e9));
     }
     println!("{}", lines.join("\n"));
+    Ok(())
+}
+
+fn measure_route(folder: &Path, level: bool) -> Result<(), String> {
+    let mut figures = thera::spice::route::measure(folder)?.figures();
+    if level {
+        let (change, input) = thera::spice::route::measure_level(folder)?;
+        figures.push(("route_level_pct".into(), change));
+        figures.push(("route_level_worst_iin_ua".into(), input * 1e6));
+    }
+    for (name, value) in figures {
+        println!("{name} = {value:.6}");
+    }
+    Ok(())
+}
+
+fn measure_supply(folder: &Path) -> Result<(), String> {
+    for (name, value) in thera::spice::supply::measure(folder)?.figures() {
+        println!("{name} = {value:.6}");
+    }
     Ok(())
 }
 
@@ -256,6 +307,12 @@ fn main() -> ExitCode {
         Command::Measure {
             what: Measurement::Amplifier { folder },
         } => run_folder(folder).and_then(|f| measure_amplifier(&f)),
+        Command::Measure {
+            what: Measurement::Route { folder, level },
+        } => run_folder(folder).and_then(|f| measure_route(&f, *level)),
+        Command::Measure {
+            what: Measurement::Supply { folder },
+        } => run_folder(folder).and_then(|f| measure_supply(&f)),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,21 +1,13 @@
 * current_switch_feedback supply current bench
 
-* Load levels: OUTP at 0 V, OUTN at vdd. Depending on corner, XMNV passes 2 uA
-* only while OUTP stays below 85 to 175 mV, and XMPV only while OUTN stays above
-* 1.42 to 1.60 V, so both loads sit on the rails.
-.param outp_level=0
-.param outn_level={vdd}
-.param bias_current=90n
-
-* The decision hangs on picoamps at X, so abstol and gmin sit far below their
-* defaults. At the default gmin every junction at X leaks about 1 pA.
+* Loads: both terminals held at 0.9 V. The figure is the current from VDD less
+* the signal that passes through the switch: the current delivered at OUTN, and
+* for a negative input the input itself, which the PMOS diode draws from VDD.
 .options abstol=1e-15 gmin=1e-15
 
 vsupply vdd 0 {vdd}
-ibias 0 bias_feed {bias_current}
-vbias_sense bias_feed ibias 0
-voutp outp 0 {outp_level}
-voutn outn 0 {outn_level}
+voutp outp 0 0.9
+voutn outn 0 0.9
 
 * input drive
 * Both inverters draw their peak crowbar within about 100 pA of zero input,
@@ -24,27 +16,32 @@ vindex s 0 0
 binput 0 xin I = pwl(v(s), -550,-2u, -450,-3n, -100,-100p, 100,100p, 450,3n, 550,2u)
 vsense xin x 0
 
-xdut vdd 0 x outp outn vs ibias current_switch_feedback
+xdut vdd 0 x outp outn vs current_switch_feedback
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 dc vindex -550 550 1
-let idd = i(vbias_sense) - i(vsupply)
-let peak = vecmax(idd)
-set coarse = $&peak
+let iin = i(vsense)
+let idd = -i(vsupply)
+let ioutn = i(voutn)
+wrdata supply_coarse.txt iin idd ioutn vdd
 
-* The sign buffer crowbar spike can be narrower than 0.1 pA of input, so sweep
-* again in 0.002 pA steps around the point where VS crosses mid-rail.
+* The VS buffer's crowbar spike can be narrower than 0.1 pA of input, so sweep
+* again in 0.004 pA steps around the point where VS crosses mid-rail. The sweep
+* starts 20 steps of the index below the crossing, because an operating point
+* much closer to it needs ngspice's transient fallback at ff -40 C.
 let offset = v(vs) - 0.5 * v(vdd)
 meas dc crossing when offset=0 cross=1
-let low = crossing - 4
+let low = crossing - 20
 let high = crossing + 4
-dc vindex $&low $&high 0.002
-let idd = i(vbias_sense) - i(vsupply)
-let fine = vecmax(idd)
-let peak = max(fine, $coarse) * 1e6
-echo "idd_ua = $&peak"
+dc vindex $&low $&high 0.004
+let iin = i(vsense)
+let idd = -i(vsupply)
+let ioutn = i(voutn)
+wrdata supply_fine.txt iin idd ioutn vdd
 quit
 .endc
 .end

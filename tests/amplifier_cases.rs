@@ -1,9 +1,15 @@
 //! The amplifier reading on synthetic sweeps and on one committed case.
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use thera::spice::amplifier::{self, Reading};
+
+mod common;
+use common::{thera, write_rows};
+
+fn scratch(name: &str) -> PathBuf {
+    common::scratch("amplifier", name)
+}
 
 const FULL_SCALE: f64 = 1e-6;
 const POINTS: usize = 21;
@@ -11,31 +17,12 @@ const HEADER: [&str; 6] = ["i-sweep", "iin", "iout", "vc", "vs", "vdd"];
 const HIGH: f64 = 1.8;
 const LOW: f64 = 0.0;
 
-fn thera() -> Command {
-    Command::new(env!("CARGO_BIN_EXE_thera"))
-}
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("thera-amplifier-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 fn inputs(count: usize) -> Vec<f64> {
     (0..count).map(|k| -FULL_SCALE + 2.0 * FULL_SCALE * k as f64 / (count - 1) as f64).collect()
 }
 
-fn write_rows(folder: &Path, file: &str, header: &[&str], rows: &[Vec<f64>]) {
-    let mut text: String = header.iter().map(|n| format!(" {n:<15}")).collect();
-    text.push('\n');
-    for row in rows {
-        let line: String = row.iter().map(|v| format!("{v:>20.12e} ")).collect();
-        text.push_str(&line);
-        text.push('\n');
-    }
-    std::fs::write(folder.join(file), text).unwrap();
-}
 
 fn write_sweep(folder: &Path, file: &str, vc: f64, vs: f64, iin: &[f64], iout: impl Fn(f64) -> f64) {
     let rows: Vec<Vec<f64>> = iin.iter().map(|&x| vec![x, x, iout(x), vc, vs, 1.8]).collect();

@@ -26,7 +26,7 @@ fn builds_the_switch() {
     let status = thera().args(["build", "current_switch_feedback", "--out"]).arg(&out).status().unwrap();
     assert!(status.success());
     let netlist = std::fs::read_to_string(out.join("spice/current_switch_feedback.spice")).unwrap();
-    assert!(netlist.contains(".subckt current_switch_feedback VDD VSS X OUTP OUTN VS IBIAS"));
+    assert!(netlist.contains(".subckt current_switch_feedback VDD VSS X OUTP OUTN VS"));
     let gds = std::fs::metadata(out.join("gds/current_switch_feedback.gds")).unwrap();
     assert!(gds.len() > 1000);
 }

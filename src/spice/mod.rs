@@ -2,8 +2,10 @@
 
 pub mod amplifier;
 pub mod figures;
+pub mod route;
 pub mod run;
 pub mod sign;
+pub mod supply;
 pub mod table;
 
 pub use figures::Figures;

@@ -13,7 +13,7 @@ pub const LOW_FRACTION: f64 = 0.2;
 
 /// Inputs under this magnitude have no sign at the bench's resolution and are not judged.
 pub const ZERO_BAND: f64 = 1e-12;
-/// Full scale that every sweep must reach, and that every step starts from.
+/// Full scale that every DC sweep must reach both ways.
 pub const FULL_SCALE: f64 = 1e-6;
 /// Largest DC step allowed near zero, with room for rounding.
 pub const FINE_STEP: f64 = 10.5e-12;
@@ -113,9 +113,10 @@ pub fn dc_points(table: &Table, direction: Direction) -> Result<Vec<Point>, Stri
     Ok(zip_points(&input, &vs, &vdd))
 }
 
-/// Resolution of the step runs. Where the largest step of either sign still fails, the switch
-/// resolved nothing that was tried, so the figure is the full scale rather than that step.
-pub fn step_resolution(points: &[Point]) -> Result<f64, String> {
+/// Resolution of the steps from one start level. Where the largest step of either sign still
+/// fails, the switch resolved nothing that was tried, so the figure is the start level's
+/// magnitude (`full_scale`) rather than that step.
+pub fn group_resolution(points: &[Point], full_scale: f64) -> Result<f64, String> {
     for positive in [true, false] {
         let largest = points
             .iter()
@@ -123,22 +124,69 @@ pub fn step_resolution(points: &[Point]) -> Result<f64, String> {
             .max_by(|a, b| a.input.abs().total_cmp(&b.input.abs()));
         if let Some(p) = largest {
             if !p.right() {
-                return Ok(FULL_SCALE);
+                return Ok(full_scale);
             }
         }
     }
     resolution(points)
 }
 
-/// Points of the step runs: `m` is the signed magnitude stepped to from the opposite full scale.
-pub fn step_points(table: &Table) -> Result<Vec<Point>, String> {
+/// One step run: the signed level it started from and where it ended.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Step {
+    pub from: f64,
+    pub point: Point,
+}
+
+/// Magnitudes that the steps start from, each once. Levels within 1 pA are the same.
+fn start_levels(steps: &[Step]) -> Vec<f64> {
+    let mut levels: Vec<f64> = Vec::new();
+    for s in steps {
+        let level = s.from.abs();
+        if !levels.iter().any(|l| (l - level).abs() < ZERO_BAND) {
+            levels.push(level);
+        }
+    }
+    levels
+}
+
+/// Worst resolution over the start levels. Steps from +1 uA and from -1 uA are one group, and
+/// every group must hold steps of both signs.
+pub fn step_resolution(steps: &[Step]) -> Result<f64, String> {
+    let mut worst: Option<f64> = None;
+    for level in start_levels(steps) {
+        let points: Vec<Point> = steps
+            .iter()
+            .filter(|s| (s.from.abs() - level).abs() < ZERO_BAND)
+            .map(|s| s.point)
+            .collect();
+        if !points.iter().any(|p| p.input >= ZERO_BAND) || !points.iter().any(|p| p.input <= -ZERO_BAND) {
+            return Err(format!("the steps from {level:e} A do not cover both signs"));
+        }
+        let r = group_resolution(&points, level)?;
+        worst = Some(worst.map_or(r, |w| w.max(r)));
+    }
+    worst.ok_or_else(|| "no step runs".to_string())
+}
+
+/// Steps of one table: `m` is the signed level stepped to and `from` the level of the other sign
+/// that the step started from.
+pub fn step_points(table: &Table) -> Result<Vec<Step>, String> {
     let input = table.column("m")?;
+    let from = table.column("from")?;
     let vs = table.column("vs")?;
     let vdd = table.column("vdd")?;
-    if !input.iter().any(|&m| m > 0.0) || !input.iter().any(|&m| m < 0.0) {
-        return Err("the step runs do not cover both signs".into());
+    let mut steps = Vec::new();
+    for (k, point) in zip_points(&input, &vs, &vdd).into_iter().enumerate() {
+        if from[k].abs() < ZERO_BAND {
+            return Err(format!("a step to {:e} A from {:e} A, which has no sign", input[k], from[k]));
+        }
+        if input[k].abs() >= ZERO_BAND && (input[k] > 0.0) == (from[k] > 0.0) {
+            return Err(format!("a step to {:e} A from {:e} A, both of one sign", input[k], from[k]));
+        }
+        steps.push(Step { from: from[k], point });
     }
-    Ok(zip_points(&input, &vs, &vdd))
+    Ok(steps)
 }
 
 /// Resolutions of one bench run, in amperes.
@@ -169,11 +217,8 @@ pub fn measure(folder: &Path, suffix: &str) -> Result<Resolution, String> {
     let (dc_up, dc_down) = measure_dc(folder, suffix)?;
     let steps = Table::load(&folder.join(format!("sign_step{suffix}.txt")))?;
     let steps = step_points(&steps).map_err(|e| format!("sign_step{suffix}: {e}"))?;
-    Ok(Resolution {
-        dc_up,
-        dc_down,
-        step: step_resolution(&steps)?,
-    })
+    let step = step_resolution(&steps).map_err(|e| format!("sign_step{suffix}: {e}"))?;
+    Ok(Resolution { dc_up, dc_down, step })
 }
 
 #[cfg(test)]
@@ -276,23 +321,104 @@ mod tests {
         assert!(dc_points(&sweep(Direction::Up, 0.0), Direction::Down).is_err());
     }
 
-    #[test]
-    fn failing_largest_step_reads_full_scale() {
-        let steps = [point(1e-9, 1.8), point(2e-9, 1.8), point(-1e-9, 1.8), point(-2e-9, 1.8)];
-        assert_eq!(step_resolution(&steps).unwrap(), FULL_SCALE);
-        let steps = [point(1e-9, 1.8), point(2e-9, 1.8), point(-1e-9, 1.8), point(-2e-9, 0.0)];
-        assert_eq!(step_resolution(&steps).unwrap(), 1e-9);
-        let steps = [point(-2e-9, 0.0), point(-1e-9, 1.8), point(2e-9, 1.8), point(1e-9, 1.8)];
-        assert_eq!(step_resolution(&steps).unwrap(), 1e-9);
+    /// Steps from `level` to each magnitude of `positive` and of `negative`, with VS right
+    /// except at the signed inputs listed in `wrong`.
+    fn group(level: f64, positive: &[f64], negative: &[f64], wrong: &[f64]) -> Vec<Step> {
+        let mut steps = Vec::new();
+        for (sign, magnitudes) in [(1.0, positive), (-1.0, negative)] {
+            for &m in magnitudes {
+                let input = sign * m;
+                let right_vs = if input > 0.0 { 1.8 } else { 0.0 };
+                let vs = if wrong.contains(&input) { 1.8 - right_vs } else { right_vs };
+                steps.push(Step { from: -sign * level, point: point(input, vs) });
+            }
+        }
+        steps
+    }
+
+    fn step_table(names: &[&str], rows: &[[f64; 4]]) -> Table {
+        Table {
+            names: names.iter().map(|n| n.to_string()).collect(),
+            rows: rows.iter().map(|r| r.to_vec()).collect(),
+        }
     }
 
     #[test]
-    fn steps_need_both_signs() {
-        let one_sign = Table {
-            names: vec!["m".into(), "vs".into(), "vdd".into()],
-            rows: vec![vec![1e-9, 1.8, 1.8], vec![5e-10, 1.8, 1.8]],
-        };
-        assert!(step_points(&one_sign).is_err());
+    fn failing_largest_step_reads_full_scale() {
+        let points = [point(1e-9, 1.8), point(2e-9, 1.8), point(-1e-9, 1.8), point(-2e-9, 1.8)];
+        assert_eq!(group_resolution(&points, 2e-6).unwrap(), 2e-6);
+        let points = [point(1e-9, 1.8), point(2e-9, 1.8), point(-1e-9, 1.8), point(-2e-9, 0.0)];
+        assert_eq!(group_resolution(&points, 2e-6).unwrap(), 1e-9);
+        let points = [point(-2e-9, 0.0), point(-1e-9, 1.8), point(2e-9, 1.8), point(1e-9, 1.8)];
+        assert_eq!(group_resolution(&points, 2e-6).unwrap(), 1e-9);
+    }
+
+    #[test]
+    fn worst_start_level_in_either_order() {
+        let grid = [1e-10, 3e-10, 7e-10, 2e-9];
+        for (wrong_from_one, wrong_from_two) in [(3e-10, -7e-10), (-7e-10, 3e-10)] {
+            let from_one = group(1e-6, &grid, &grid, &[wrong_from_one]);
+            let from_two = group(2e-6, &grid, &grid, &[wrong_from_two]);
+            for steps in [[from_one.clone(), from_two.clone()].concat(), [from_two, from_one].concat()] {
+                assert_eq!(step_resolution(&steps).unwrap(), 7e-10);
+            }
+        }
+    }
+
+    #[test]
+    fn full_scale_is_the_failing_group_level() {
+        let grid = [1e-10, 1e-9, 2e-9];
+        let clean = group(1e-6, &grid, &grid, &[]);
+        let stuck = group(2e-6, &grid, &grid, &[2e-9]);
+        assert_eq!(step_resolution(&[clean.clone(), stuck].concat()).unwrap(), 2e-6);
+        let clean = group(2e-6, &grid, &grid, &[]);
+        let stuck = group(1e-6, &grid, &grid, &[-2e-9]);
+        assert_eq!(step_resolution(&[stuck, clean].concat()).unwrap(), 1e-6);
+    }
+
+    #[test]
+    fn each_group_needs_both_signs() {
+        let grid = [1e-10, 1e-9];
+        let whole = group(1e-6, &grid, &grid, &[]);
+        let half = group(2e-6, &grid, &[], &[]);
+        let error = step_resolution(&[whole, half].concat()).unwrap_err();
+        assert!(error.contains("2e-6"), "{error}");
+        assert!(step_resolution(&[]).is_err());
+    }
+
+    #[test]
+    fn step_table_reads_the_start_level() {
+        let names = ["m", "from", "vs", "vdd"];
+        let table = step_table(&names, &[[1e-9, -2e-6, 1.8, 1.8], [-1e-9, 1e-6, 0.0, 1.8]]);
+        let steps = step_points(&table).unwrap();
+        assert_eq!(steps[0].from, -2e-6);
+        assert_eq!(steps[1].point, point(-1e-9, 0.0));
+        assert_eq!(step_resolution(&steps).unwrap_err(), "the steps from 2e-6 A do not cover both signs");
+    }
+
+    #[test]
+    fn step_table_without_a_signed_start_fails() {
+        let old = step_table(&["m", "vs", "vdd", "s"], &[[1e-9, 1.8, 1.8, 0.0], [-1e-9, 0.0, 1.8, 1.0]]);
+        assert!(step_points(&old).unwrap_err().contains("'from'"));
+        let names = ["m", "from", "vs", "vdd"];
+        let same_sign = step_table(&names, &[[1e-9, -1e-6, 1.8, 1.8], [-1e-9, -1e-6, 0.0, 1.8]]);
+        assert!(step_points(&same_sign).unwrap_err().contains("both of one sign"));
+        let from_zero = step_table(&names, &[[1e-9, 0.0, 1.8, 1.8], [-1e-9, 1e-6, 0.0, 1.8]]);
+        assert!(step_points(&from_zero).unwrap_err().contains("no sign"));
+    }
+
+    #[test]
+    fn dc_sweep_to_two_microamperes_reads_like_one() {
+        let mut table = sweep(Direction::Up, 4e-10);
+        let last = table.rows.len() - 1;
+        table.rows[0][1] = -2e-6;
+        table.rows[last][1] = 2e-6;
+        let points = dc_points(&table, Direction::Up).unwrap();
+        assert!((resolution(&points).unwrap() - 4e-10).abs() < 1e-15);
+        let mut never = sweep(Direction::Up, 3e-6);
+        never.rows[last][1] = 2e-6;
+        let points = dc_points(&never, Direction::Up).unwrap();
+        assert_eq!(resolution(&points).unwrap(), 2e-6);
     }
 
     #[test]
