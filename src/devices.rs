@@ -173,8 +173,9 @@ pub fn draw_mos(mos: &Mos, gate_contact_y: i64) -> MosLayout {
 }
 
 /// Draws a strip of fingers on one diffusion. Fingers marked in `joined` share one gate: their
-/// poly pads are run together into a bar and only the first of them gets a contact and a pin.
-/// Every other finger has a gate contact and pin of its own.
+/// poly pads are run together into a bar with one contact and pin, on the first of them, or past
+/// the last column when every finger is joined. Every other finger has a gate contact and pin of
+/// its own.
 pub fn draw_fingers(mos: &Mos, joined: &[bool], gate_contact_y: i64) -> MosLayout {
     assert_eq!(joined.len(), mos.fingers as usize, "one flag a finger");
     let mut shapes = Shapes::new();

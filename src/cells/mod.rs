@@ -86,6 +86,9 @@ impl Strip {
     /// Checks that the members can share one strip.
     pub fn check(&self) -> Result<(), String> {
         let first = self.first()?;
+        if self.order.is_empty() {
+            return Err("a strip without fingers".into());
+        }
         for member in &self.members {
             if member.polarity != first.polarity
                 || member.size.width != first.size.width
@@ -292,6 +295,7 @@ mod tests {
         assert!(mirror("ABB", 2).check().is_err());
         assert!(mirror("ABBA", 3).check().is_err());
         assert!(mirror("ABCA", 2).check().is_err());
+        assert!(mirror("", 0).check().is_err());
         let mut odd = mirror("ABBA", 2);
         odd.members[1].size.length = 4000;
         assert!(odd.check().is_err());

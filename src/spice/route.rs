@@ -62,6 +62,19 @@ struct Sweep {
 }
 
 impl Sweep {
+    /// The input of the row at a target input, which must lie within 1 pA of it, and the current
+    /// routed to the terminal of its sign.
+    fn at(&self, target: f64) -> Result<(f64, f64), String> {
+        let nearest = (0..self.iin.len())
+            .min_by(|&a, &b| (self.iin[a] - target).abs().total_cmp(&(self.iin[b] - target).abs()))
+            .ok_or("no rows")?;
+        let input = self.iin[nearest];
+        if (input - target).abs() > SAME_INPUT {
+            return Err(format!("no row within 1 pA of {target:e} A, the nearest is at {input:e} A"));
+        }
+        Ok((input, if target > 0.0 { self.ioutp[nearest] } else { self.ioutn[nearest] }))
+    }
+
     /// Input magnitudes of one side and the current routed for each. A row within 1 pA of zero
     /// belongs to both sides.
     fn side(&self, positive: bool) -> (Vec<f64>, Vec<f64>) {
@@ -117,14 +130,7 @@ fn read_sweep(table: &Table) -> Result<Sweep, String> {
 fn errors(sweep: &Sweep) -> Result<[f64; 6], String> {
     let mut errors = [0.0; 6];
     for (k, (target, _)) in TARGETS.iter().enumerate() {
-        let nearest = (0..sweep.iin.len())
-            .min_by(|&a, &b| (sweep.iin[a] - target).abs().total_cmp(&(sweep.iin[b] - target).abs()))
-            .ok_or("no rows")?;
-        let input = sweep.iin[nearest];
-        if (input - target).abs() > SAME_INPUT {
-            return Err(format!("no row within 1 pA of {target:e} A, the nearest is at {input:e} A"));
-        }
-        let routed = if *target > 0.0 { sweep.ioutp[nearest] } else { sweep.ioutn[nearest] };
+        let (input, routed) = sweep.at(*target)?;
         errors[k] = 100.0 * (routed - input.abs()).abs() / input.abs();
     }
     Ok(errors)
@@ -181,16 +187,7 @@ pub fn level(high: &Table, low: &Table) -> Result<(f64, f64), String> {
     let (high, low) = (read_sweep(high)?, read_sweep(low)?);
     let mut worst = (f64::NEG_INFINITY, 0.0);
     for (target, _) in TARGETS {
-        let at = |sweep: &Sweep| -> Result<f64, String> {
-            let nearest = (0..sweep.iin.len())
-                .min_by(|&a, &b| (sweep.iin[a] - target).abs().total_cmp(&(sweep.iin[b] - target).abs()))
-                .ok_or("no rows")?;
-            if (sweep.iin[nearest] - target).abs() > SAME_INPUT {
-                return Err(format!("no row within 1 pA of {target:e} A"));
-            }
-            Ok(if target > 0.0 { sweep.ioutp[nearest] } else { sweep.ioutn[nearest] })
-        };
-        let (reference, moved) = (at(&high)?, at(&low)?);
+        let (reference, moved) = (high.at(target)?.1, low.at(target)?.1);
         if !(reference > 0.0) {
             return Err(format!("no current routed at {target:e} A"));
         }

@@ -7,7 +7,7 @@ At +2 uA the PMOS follower pushes its current into the NMOS mirror's diode, so X
 Inv1's trip point. When the input steps to a small negative value, X first falls quickly while
 the follower still conducts, and then has only the input current to pull it the rest of the way.
 That last part was longest at sf -40 C in every run so far. The rows in `signoff/lbf.toml` run
-the steps at tt, ss and ff only, so this case is run by hand.
+the steps at tt, ss and ff only, so this case runs outside CI with the command below.
 
 The run uses the sign bench `tb/switch_sign.sp` unchanged (DC sweeps both ways, and steps from the
 opposite +/-1 uA and +/-2 uA with 20 fF at X, terminals at 0.9 V) on the netlist that `signoff`
