@@ -3,7 +3,7 @@ CARGO ?= cargo
 THERA := build/bin/thera
 CONFIGS := signoff/lbf.toml signoff/gmc.toml
 
-.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset study-switch-crossing
+.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset study-switch-crossing study-switch-variants
 
 all: cells
 
@@ -12,8 +12,15 @@ $(THERA): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	mkdir -p build/bin
 	cp target/release/thera $(THERA)
 
-cells: $(THERA)
+# The mirror switch runs the feedback switch's benches with its own cell.
+MIRROR_BENCHES := $(patsubst tb/%.sp,build/tb/%_mirror.sp,$(wildcard tb/switch_*.sp))
+
+cells: $(THERA) $(MIRROR_BENCHES)
 	$(THERA) build --out build
+
+build/tb/%_mirror.sp: tb/%.sp
+	mkdir -p build/tb
+	sed 's/current_switch_feedback/current_switch_mirror/g' $< > $@
 
 test:
 	$(CARGO) test --release --locked --lib --test '*'
@@ -70,3 +77,7 @@ study-switch-crossing: cells
 	  echo "$$corner -40 C seed $$seed:"; \
 	  figures=$$($(THERA) measure sign build/runs/crossing/$$corner-$$seed --dc low=_low) && echo "$$figures" | sed 's/^/  /' || echo "  no figure"; \
 	done; done
+
+# both switch variants over 40 mismatch seeds, extracted (doc/studies/switch_variants.md)
+study-switch-variants: cells
+	doc/studies/switch_variants.sh $${JOBS:-4}

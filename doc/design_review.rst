@@ -13,7 +13,10 @@ schematic (ideal bias currents). R26 to R30 were found while the switch was repa
 R27 and R30 while it was sized on a schematic sketch, and R28, R29 and the leakage part of R27 by
 one reviewer who had no part in it, given the requirements, the plan and the sketch, and who ran
 ngspice on the sketch with and without diffusion areas and on the extracted switch of that time
-(2455 um2 layout). "Not built yet" means that the
+(2455 um2 layout). R31 to R35 were found while the mirror switch was built: R31 on schematic
+sketches of switches without followers, and R32 to R35 by one reviewer who had no part in it,
+given the requirements, the plan and a sketch of a plain-mirror variant, and who ran ngspice on
+sketches with diffusion areas. "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
 Findings
@@ -47,10 +50,13 @@ Findings
      - high
      - A common-gate valve on each follower drain, with its gate biased from a replica, clamps
        the drain on its own side of X.
-     - For S0: the rows ``switch_sign_resolution`` and ``switch_sign_resolution_r2_dc`` of
-       ``signoff/lbf.toml`` on the extracted ``current_switch_feedback`` (sweeps both ways,
-       steps from the opposite full scale, and DC sweeps both ways with both outputs at 0.9 V),
-       at nine points and ten mismatch samples. For S1 and S2: not built yet.
+     - For S0: the rows ``switch_sign_resolution``, ``switch_sign_resolution_r2_dc`` and
+       ``switch_sign_resolution_low_dc`` of ``signoff/lbf.toml`` on both extracted variants
+       (sweeps both ways, steps from the opposite full scale, DC sweeps both ways with both
+       outputs at 0.9 V and at 0.5 V), at nine points and ten mismatch samples, and the
+       diode-fed terminals of R12, which pass no current of the wrong sign. The reading of both
+       sweep directions in either order is tested in ``src/spice/sign.rs``. For S1 and S2: not
+       built yet.
    * - R3
      - The untrimmed input-referred offset of the amplifier is 0.6 to 2.5 uA (one sigma)
        against a range of +/-1 uA.
@@ -75,8 +81,9 @@ Findings
        a DC-only bench cannot see the feedback.
      - high
      - Sign resolution is also judged 10 us after a step from the opposite full scale.
-     - The step part of the ``switch_sign`` bench exists and is judged by
-       ``switch_sign_resolution``. The fault ``switch_feedback_removed`` is not built yet.
+     - ``switch_sign_resolution_nominal`` and its mirror-variant twin judge the steps. The
+       fault ``switch_feedback_removed`` (follower gates on an inverter biased at its own trip
+       point) must fail ``switch_sign_resolution_nominal`` in every signoff run.
    * - R6
      - Through the LBF pins, S1 and S2 clip the amplified current at ``h``, so no LBF bench can
        measure gain or linearity over +/-1 uA.
@@ -308,6 +315,59 @@ Findings
      - A buffer of 0.42/8 and 0.42/2 um, which trips at 0.79 V at 125 C (tt, ss and ff), 84 mV
        above G at +1 nA and 177 mV below G at -1 nA at ff 125 C (schematic sketch).
      - The sign rows at 125 C, DC and steps.
+
+   * - R31
+     - The plan reads Fig. 4(c) as a switch whose followers are replaced by mirrors steered by
+       inverters. Without a follower, X has no conductance of its own. Three such loops were
+       sketched at tt 27 C: mirrors driven through two skewed inverters oscillate (X swings from
+       -0.6 to 2.4 V, tens of uA at the terminals, with and without capacitors to X); diodes
+       switched onto X by VS relax between states at +/-1 nA; and a class-AB pair of diodes at
+       X reaches 2.3 V at +2 uA, misreads -1 nA in DC and passes 2.7 nA at zero input at ff
+       125 C. The reviewer found the same for two loops of its own, and showed that a damping
+       capacitor would have to stay under about 10 fF for the 10 us decision at 1 nA.
+     - high
+     - The working form of Fig. 4(c) here is the decision core feeding mirror diodes, which is
+       what the feedback switch became in its repair (R12). The two variants therefore share the
+       decision core and differ in their mirrors: ``current_switch_feedback`` has mirrors sized
+       for the routed error under mismatch, ``current_switch_mirror`` mirrors sized for the
+       area budget.
+     - The sketches are not kept as tests. Both variants hold the same rows in
+       ``signoff/lbf.toml``, and ``doc/studies/switch_variants.md`` compares them.
+   * - R32
+     - A plain NMOS mirror sized for the area budget (no cascode) changed its routed current by
+       2.6 to 3.2 % when the terminals moved from 0.9 to 0.5 V, mostly at +0.1 uA, against 2 %.
+       A plain mirror of 4/16 um devices, built and extracted, also failed the row (3.65 % at ff
+       -40 C) and took 2270 um2, more than the feedback switch.
+     - high
+     - The mirror variant keeps a small self-cascode (lower devices 2 x 1.5/8 um a side,
+       cascodes 2 x 3/0.75 um).
+     - ``switch_route_level_mirror``.
+   * - R33
+     - With the smaller PMOS mirror the diode sits closer to X: 72 to 97 mV between the diode
+       and X at -2 uA at -40 C, against the 100 mV that the NMOS follower needs.
+     - high
+     - The mirror variant's NMOS follower is 0.42/4 um in place of 0.42/1.5 um, which raises its
+       VGS rather than the PMOS area.
+     - ``switch_diode_margin_mirror``.
+   * - R34
+     - Mirrors at the area budget carry more mismatch: the reviewer's sizing reached 6.57 %
+       routed error in ten seeds at tt 27 C, and the error is not a pure gain error (one seed
+       erred +5.8 % at 0.1 uA and +1.8 % at 2 uA), so the slope calibration cannot remove all
+       of it.
+     - high
+     - Not fixed in the mirror variant. Over 40 seeds its routed error of I- passed 5 % on 3
+       seeds at tt 27 C and 4 at ff 125 C (8.40 % worst), while the feedback switch held 4.78 %,
+       so the LBF takes the feedback switch.
+     - ``switch_route_error_mirror`` (ten samples, met) and ``doc/studies/switch_variants.md``
+       (40 seeds at tt 27 C and ff 125 C).
+   * - R35
+     - ``thera build`` writes schematic netlists without junction areas and perimeters, so
+       schematic runs leave out junction leakage and capacitance. On the feedback switch's
+       schematic, adding them raised the wrong-sign current at ff 125 C from 84 to 114 pA.
+     - low
+     - Not built yet. The switch rows run on extracted netlists, but the amplifier rows still
+       run on its schematic.
+     - Not built yet (``thera:view:schematic_junctions`` in ``signoff/pending``).
 
 Rules for blocks not built yet
 ------------------------------

@@ -6,6 +6,7 @@ use clap::{Parser, Subcommand};
 use thera::cells;
 use thera::pdk;
 use thera::sizing;
+use thera::spice::summary::{Bound, Limit, summarize};
 use thera::views;
 
 #[derive(Parser)]
@@ -54,6 +55,47 @@ enum Command {
         #[command(subcommand)]
         what: Measurement,
     },
+    /// Mean, sigma and worst of figures over the runs of a study, each a folder with figures.txt
+    Summary {
+        /// Run folders
+        #[arg(required = true)]
+        runs: Vec<PathBuf>,
+        /// A figure held to a maximum
+        #[arg(long = "max", value_name = "NAME=LIMIT", value_parser = upper_limit)]
+        maxima: Vec<Limit>,
+        /// A figure held to a minimum
+        #[arg(long = "min", value_name = "NAME=LIMIT", value_parser = lower_limit)]
+        minima: Vec<Limit>,
+    },
+}
+
+fn upper_limit(text: &str) -> Result<Limit, String> {
+    Limit::parse(text, Bound::Max)
+}
+
+fn lower_limit(text: &str) -> Result<Limit, String> {
+    Limit::parse(text, Bound::Min)
+}
+
+fn summary(runs: &[PathBuf], maxima: &[Limit], minima: &[Limit]) -> Result<(), String> {
+    let limits: Vec<Limit> = maxima.iter().chain(minima).cloned().collect();
+    for s in summarize(runs, &limits)? {
+        let (kind, limit) = match s.limit.bound {
+            Bound::Max(v) => ("max", v),
+            Bound::Min(v) => ("min", v),
+        };
+        println!(
+            "{}: {} runs, mean {:.4}, sigma {:.4}, worst {:.4} in {}, {} past the {kind} of {limit}",
+            s.limit.name,
+            s.runs,
+            s.mean,
+            s.sigma,
+            s.worst,
+            s.worst_run.display(),
+            s.past
+        );
+    }
+    Ok(())
 }
 
 #[derive(Subcommand)]
@@ -313,6 +355,7 @@ fn main() -> ExitCode {
         Command::Measure {
             what: Measurement::Supply { folder },
         } => run_folder(folder).and_then(|f| measure_supply(&f)),
+        Command::Summary { runs, maxima, minima } => summary(runs, maxima, minima),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

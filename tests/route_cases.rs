@@ -259,8 +259,8 @@ fn command_prints_every_route_figure() {
     let folder = route_folder("command", &ideal_rows());
     let figures = printed("route", &folder);
     let names: Vec<&String> = figures.names().collect();
-    assert_eq!(names.len(), 12, "{names:?}");
-    for label in ["m2u", "m1u", "m0u1", "p0u1", "p1u", "p2u"] {
+    assert_eq!(names.len(), 14, "{names:?}");
+    for label in ["m2u", "m1u", "m0u1", "p0u1", "p1u", "p2u", "positive", "negative"] {
         assert_eq!(figures.get(&format!("route_error_{label}_pct")).unwrap(), 0.0);
     }
     for name in ["route_error_pct", "route_deviation_pct", "route_deviation_positive_pct", "wrong_sign_na"] {

@@ -212,3 +212,103 @@ fn step_table_of_one_sign_per_group_fails() {
     write_rows(&folder, "sign_step.txt", &["m", "from", "vs", "vdd"], &rows);
     fails_with(&[], &folder, "do not cover both signs");
 }
+
+// runs of the current bench on the extracted switches
+
+fn extracted(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sign").join(name)
+}
+
+fn printed(folder: &Path) -> Figures {
+    let output = thera().args(["measure", "sign", "--dc", "low=_low"]).arg(folder).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    Figures::parse(&String::from_utf8_lossy(&output.stdout)).unwrap()
+}
+
+#[test]
+fn extracted_runs_agree_with_numpy() {
+    for case in ["extracted_ss_m40", "extracted_mirror_ff_125"] {
+        let folder = extracted(case);
+        let ours = printed(&folder);
+        let text = std::fs::read_to_string(folder.join("numpy_reading.txt")).unwrap();
+        let numpy = Figures::parse(&text).unwrap();
+        let mut compared = 0;
+        for name in numpy.names() {
+            let (value, expected) = (ours.get(name).unwrap(), numpy.get(name).unwrap());
+            assert!((value - expected).abs() < 1e-4, "{case} {name}: {value} against numpy's {expected}");
+            compared += 1;
+        }
+        assert_eq!(compared, 5, "{case}");
+    }
+    // the cold slow run is limited by the step back, the hot fast one by leakage in DC
+    let cold = printed(&extracted("extracted_ss_m40"));
+    assert!(cold.get("step_resolution_na").unwrap() > cold.get("dc_up_resolution_na").unwrap());
+    let hot = printed(&extracted("extracted_mirror_ff_125"));
+    assert!(hot.get("dc_down_resolution_na").unwrap() > 0.05);
+}
+
+/// A copy of an extracted case in a scratch folder, with one file rewritten.
+fn damaged(name: &str, file: &str, edit: impl Fn(String) -> String) -> PathBuf {
+    let folder = scratch(name);
+    for entry in std::fs::read_dir(extracted("extracted_ss_m40")).unwrap() {
+        let path = entry.unwrap().path();
+        std::fs::copy(&path, folder.join(path.file_name().unwrap())).unwrap();
+    }
+    let text = std::fs::read_to_string(folder.join(file)).unwrap();
+    std::fs::write(folder.join(file), edit(text)).unwrap();
+    folder
+}
+
+#[test]
+fn garbled_or_missing_data_fails() {
+    let garbled = damaged("garbled", "sign_dc_up.txt", |t| t.replacen("e-07", "e-0x", 1));
+    fails_with(&[], &garbled, "sign_dc_up");
+    let short_row = damaged("short-row", "sign_step.txt", |t| {
+        let mut lines: Vec<String> = t.lines().map(String::from).collect();
+        let cut: Vec<&str> = lines[3].split_whitespace().take(3).collect();
+        lines[3] = cut.join(" ");
+        lines.join("\n")
+    });
+    fails_with(&[], &short_row, "sign_step");
+    let empty = damaged("empty-steps", "sign_step.txt", |_| String::new());
+    fails_with(&[], &empty, "sign_step");
+    let folder = damaged("no-low", "sign_step.txt", |t| t);
+    std::fs::remove_file(folder.join("sign_dc_down_low.txt")).unwrap();
+    fails_with(&["--dc", "low=_low"], &folder, "sign_dc_down_low");
+}
+
+#[test]
+fn dc_directions_in_either_order() {
+    for (up, down) in [(2.05e-10, -3.05e-10), (3.05e-10, -2.05e-10)] {
+        let folder = current_bench("directions");
+        write_dc(&folder, "sign_dc_up.txt", true, up);
+        write_dc(&folder, "sign_dc_down.txt", false, down);
+        write_steps(&folder, &[(1e-6, &[]), (2e-6, &[])]);
+        let r = sign::measure(&folder, "").unwrap();
+        let expected = (((up - 0.05e-10) * 1e11).round() / 1e11, ((-down - 0.05e-10) * 1e11).round() / 1e11);
+        assert!((r.dc_up - expected.0).abs() < 1e-18 && (r.dc_down - expected.1).abs() < 1e-18, "{r:?}");
+        assert!((r.worst() - 3e-10).abs() < 1e-18, "{r:?}");
+    }
+}
+
+#[test]
+fn step_just_past_one_nanoampere_fails_the_row() {
+    let grid = [1e-10, 5e-10, 9.5e-10, 1.05e-9, 1.5e-9, 2e-9];
+    for (wrong, expected) in [(1.05e-9, 1.05e-9), (9.5e-10, 9.5e-10)] {
+        let folder = current_bench("step-limit");
+        let mut rows = Vec::new();
+        for level in [1e-6, 2e-6] {
+            for sign in [1.0, -1.0] {
+                for m in grid {
+                    let input = sign * m;
+                    let right = (input > 0.0) != (m == wrong && sign < 0.0);
+                    rows.push(vec![input, -sign * level, if right { 1.8 } else { 0.0 }, 1.8]);
+                }
+            }
+        }
+        write_rows(&folder, "sign_step.txt", &["m", "from", "vs", "vdd"], &rows);
+        let step = sign::measure(&folder, "").unwrap().step;
+        assert!((step - expected).abs() < 1e-18, "{step}");
+        assert_eq!(step > 1e-9, wrong > 1e-9);
+    }
+}

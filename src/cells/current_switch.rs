@@ -1,7 +1,7 @@
-//! Current switch after Fig. 4(b) of "Current-Mode Piecewise-Linear Function Generators", on one
-//! 1.8 V rail. Each follower drain feeds a diode-connected mirror of the opposite type, and the
-//! mirror outputs are the terminals: OUTP sinks the positive part of the input and OUTN sources
-//! the negative part.
+//! Current switch after Fig. 4(b) and (c) of "Current-Mode Piecewise-Linear Function Generators",
+//! on one 1.8 V rail. Each follower drain feeds a diode-connected mirror of the opposite type, and
+//! the mirror outputs are the terminals: OUTP sinks the positive part of the input and OUTN
+//! sources the negative part. The two variants share the decision core and differ in the mirrors.
 
 use super::{Device, Layout, Schematic, Strip, channel};
 use crate::devices::{Mos, Polarity};
@@ -9,8 +9,10 @@ use crate::geometry::Shapes;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
 pub enum SwitchVariant {
-    /// Inverter feedback to a complementary follower pair.
+    /// Mirrors sized for the routed error under mismatch.
     Feedback,
+    /// Mirrors sized for the area budget.
+    Mirror,
 }
 
 /// Inv1, the follower pair and the VS buffer. S1 and S2 take it without the mirrors.
@@ -90,12 +92,24 @@ pub struct CurrentSwitch {
 
 impl CurrentSwitch {
     pub fn new(variant: SwitchVariant) -> CurrentSwitch {
-        CurrentSwitch {
-            variant,
-            core: DecisionCore::new(),
-            mirror_n: Mos::new(5000, 10000, 2),
-            cascode_n: Mos::new(6000, 750, 2),
-            mirror_p: Mos::new(12000, 1000, 16),
+        match variant {
+            SwitchVariant::Feedback => CurrentSwitch {
+                variant,
+                core: DecisionCore::new(),
+                mirror_n: Mos::new(5000, 10000, 2),
+                cascode_n: Mos::new(6000, 750, 2),
+                mirror_p: Mos::new(12000, 1000, 16),
+            },
+            // The same self-cascode mirrors at about a fifth of the gate area, for the area
+            // budget of one switch. The smaller PMOS diode needs more voltage, so the NMOS
+            // follower is longer to keep 100 mV between the diode and X at -2 uA.
+            SwitchVariant::Mirror => CurrentSwitch {
+                variant,
+                core: DecisionCore { follower_n: Mos::new(420, 4000, 1), ..DecisionCore::new() },
+                mirror_n: Mos::new(1500, 8000, 2),
+                cascode_n: Mos::new(3000, 750, 2),
+                mirror_p: Mos::new(8000, 1000, 4),
+            },
         }
     }
 
@@ -139,6 +153,7 @@ impl Schematic for CurrentSwitch {
     fn name(&self) -> String {
         match self.variant {
             SwitchVariant::Feedback => "current_switch_feedback".into(),
+            SwitchVariant::Mirror => "current_switch_mirror".into(),
         }
     }
 

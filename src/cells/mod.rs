@@ -222,7 +222,7 @@ pub trait Layout {
 
 /// Every cell the tool can build, by name.
 pub fn cell_names() -> Vec<&'static str> {
-    vec!["current_switch_feedback", "current_amplifier"]
+    vec!["current_switch_feedback", "current_switch_mirror", "current_amplifier"]
 }
 
 /// A built cell: its schematic and its drawing.
@@ -233,6 +233,7 @@ impl<T: Schematic + Layout> Cell for T {}
 pub fn by_name(name: &str) -> Result<Box<dyn Cell>, String> {
     match name {
         "current_switch_feedback" => Ok(Box::new(CurrentSwitch::new(SwitchVariant::Feedback))),
+        "current_switch_mirror" => Ok(Box::new(CurrentSwitch::new(SwitchVariant::Mirror))),
         "current_amplifier" => Ok(Box::new(CurrentAmplifier::new())),
         _ => Err(format!(
             "unknown cell '{name}'; the cells are: {}",

@@ -5,6 +5,7 @@ pub mod figures;
 pub mod route;
 pub mod run;
 pub mod sign;
+pub mod summary;
 pub mod supply;
 pub mod table;
 

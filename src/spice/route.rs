@@ -36,6 +36,16 @@ pub struct Reading {
 }
 
 impl Reading {
+    /// Largest error at the targets of one sign: I+ at OUTP or I- at OUTN.
+    pub fn error_of_sign(&self, positive: bool) -> f64 {
+        TARGETS
+            .iter()
+            .zip(self.errors_pct)
+            .filter(|((target, _), _)| (*target > 0.0) == positive)
+            .map(|(_, error)| error)
+            .fold(0.0, f64::max)
+    }
+
     /// Every figure as printed: name and value in its unit.
     pub fn figures(&self) -> Vec<(String, f64)> {
         let mut figures = vec![
@@ -45,6 +55,8 @@ impl Reading {
         for ((_, label), error) in TARGETS.iter().zip(self.errors_pct) {
             figures.push((format!("route_error_{label}_pct"), error));
         }
+        figures.push(("route_error_positive_pct".to_string(), self.error_of_sign(true)));
+        figures.push(("route_error_negative_pct".to_string(), self.error_of_sign(false)));
         figures.extend([
             ("route_deviation_pct".to_string(), self.deviation_pct),
             ("route_deviation_positive_pct".to_string(), self.deviation_positive_pct),
@@ -254,6 +266,20 @@ mod tests {
         assert!((r.errors_pct[4] - 3.0).abs() < 1e-9, "{r:?}");
         assert!((r.errors_pct[2] - 10.0).abs() < 1e-9, "{r:?}");
         assert_eq!(r.error_worst_input, -1e-7);
+        assert!((r.error_of_sign(true) - 3.0).abs() < 1e-9, "{r:?}");
+        assert!((r.error_of_sign(false) - 10.0).abs() < 1e-9, "{r:?}");
+    }
+
+    #[test]
+    fn error_of_each_sign_in_either_order() {
+        for (positive, negative) in [(1.04e-6, 0.98e-6), (1.01e-6, 0.96e-6)] {
+            let mut table = ideal();
+            table.rows[150][2] = positive;
+            table.rows[50][3] = negative;
+            let r = read(&table).unwrap();
+            assert!((r.error_of_sign(true) - (positive / 1e-6 - 1.0).abs() * 100.0).abs() < 1e-9, "{r:?}");
+            assert!((r.error_of_sign(false) - (negative / 1e-6 - 1.0).abs() * 100.0).abs() < 1e-9, "{r:?}");
+        }
     }
 
     #[test]

@@ -60,6 +60,10 @@ figures = [
 ]
 figures += [(f"route_error_{label}_pct", error) for label, _, error in errors]
 figures += [
+    ("route_error_positive_pct", max(error for _, target, error in errors if target > 0)),
+    ("route_error_negative_pct", max(error for _, target, error in errors if target < 0)),
+]
+figures += [
     ("route_deviation_pct", max(deviation_positive, deviation_negative)),
     ("route_deviation_positive_pct", deviation_positive),
     ("route_deviation_negative_pct", deviation_negative),

@@ -16,6 +16,7 @@ Built so far:
 | Cell | State |
 |---|---|
 | `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction. Its followers feed diode-connected mirrors whose outputs are the terminals (OUTP sinks the positive part of the input, OUTN sources the negative part). Own rows on the extracted switch for sign resolution, routed-current error, wrong-sign current and supply current, with the terminals at 0.9 V and 0.5 V |
+| `current_switch_mirror` | The rival switch of the plan's comparison: the same decision core with self-cascode NMOS and PMOS mirrors sized for the area budget instead of for the routed error. Drawn, checked and extracted like the feedback switch, with the same rows. `doc/studies/switch_variants.md` compares the two over 40 mismatch seeds |
 | `current_amplifier` | Schematic only. The locked gain and nonlinearity rows and an own supply row run on the schematic at nine points; the gain rows are met, nonlinearity and supply are not yet |
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
@@ -36,6 +37,9 @@ simulated gain is in `doc/studies/gain_prediction.md`.
 `make study-load-level` repeats the run behind review finding R12 in `doc/design_review.rst`, and
 `make study-switch-crossing` the sign decision of the extracted switch at sf and fs, -40 C, with
 mismatch (`doc/corners.md`); it needs the netlist that a `signoff run` has extracted.
+`make study-switch-variants JOBS=6` runs both switch variants over mismatch seeds 1 to 40 on the
+extracted netlists and prints each group's mean, sigma and worst through `thera summary`
+(`doc/studies/switch_variants.md`).
 `make study-gain-prediction` and `make study-amplifier-offset` repeat the two amplifier studies.
 `thera predict --corner C --temp T` prints the predicted gain over the VC range, and `thera size`
 checks the amplifier's headroom, gate swing, top gain and output-pair budget at the nine points

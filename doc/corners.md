@@ -30,3 +30,10 @@ input at which VS is not yet valid, so seed 8 sits exactly at the 1 nA limit: it
 written, but it does not resolve a 1 nA step back from full scale. We therefore count sf -40 C as
 a corner without margin. The same case on the first layout of the repaired switch (2455 um2, X
 carrying 34 fF of wiring) failed in every one of twenty samples (review finding R29).
+
+The switch-variant study (`doc/studies/switch_variants.md`) ran the same bench at sf -40 C on
+mismatch seeds 1 to 40 for both switches. The feedback switch read 0.7 nA on 35 seeds and exactly
+1.0 nA on 5 (worst seed 7), and the mirror variant 1.0 nA on 4 seeds. That study sets up the
+models as `signoff` does for its samples (the continuous models with mismatch switched on) rather
+than through the kit's `sf_mm` section, so a seed there does not draw the same sample as the same
+seed above (seed 8 reads 0.7 nA there).

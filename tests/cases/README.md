@@ -7,7 +7,8 @@ judged every point itself and printed the figures kept in `control_script.txt`, 
 all started from the opposite 1 uA. `tests/sign_cases.rs` reads the same tables with `thera`'s
 measurement and compares the two readings.
 
-`route` holds the routed-current cases with their numpy readings (see its own README).
+`route` and `sign` hold routed-current and sign cases of the current benches with their numpy
+readings (see their own READMEs).
 
 `supply_hand_sum` is one operating point of the repaired switch's schematic at tt 27 C with
 -1 uA in and both terminals at 0.9 V, with an ammeter between VDD and every pfet finger.
