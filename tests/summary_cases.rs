@@ -85,7 +85,7 @@ fn limits_parse() {
 
 #[test]
 fn prints_each_figure_with_its_worst_run() {
-    let folders = runs("print", &["e = 4.5\nm = 130\n", "e = 5.5\nm = 95\n"]);
+    let folders = runs("command-print", &["e = 4.5\nm = 130\n", "e = 5.5\nm = 95\n"]);
     let output = thera().args(["summary", "--max", "e=5", "--min", "m=100"]).args(&folders).output().unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = String::from_utf8_lossy(&output.stdout);
@@ -98,7 +98,7 @@ fn prints_each_figure_with_its_worst_run() {
 
 #[test]
 fn a_run_without_the_figure_fails() {
-    let mut folders = runs("missing", &["e = 4.5\n", "e = 5.5\n"]);
+    let mut folders = runs("command-missing", &["e = 4.5\n", "e = 5.5\n"]);
     std::fs::remove_file(folders[1].join("figures.txt")).unwrap();
     let output = thera().args(["summary", "--max", "e=5"]).args(&folders).output().unwrap();
     assert!(!output.status.success());
