@@ -16,7 +16,8 @@ ngspice on the sketch with and without diffusion areas and on the extracted swit
 (2455 um2 layout). R31 to R35 were found while the mirror switch was built: R31 on schematic
 sketches of switches without followers, and R32 to R35 by one reviewer who had no part in it,
 given the requirements, the plan and a sketch of a plain-mirror variant, and who ran ngspice on
-sketches with diffusion areas. "Not built yet" means that the
+sketches with diffusion areas. R36 was found while the bias was built, on its extracted layout
+and on schematic sketches. "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
 Findings
@@ -118,7 +119,10 @@ Findings
      - A project row on the extracted LBF: VDD ramped from 0 V, fast and slow, with every node
        starting at zero, at every corner and temperature. The reference, the regulated rails,
        VF and the output must settle to their DC values.
-     - Not built yet (the bias and the LBF do not exist). Listed as ``thera:row:power_up``.
+     - For the bias: ``bias_power_up`` in ``signoff/lbf.toml`` on the extracted bias alone
+       (every output within 2 % of its DC value 20 us after ramps of 1 us and 1 ms, nine points),
+       and the fault ``bias_startup_removed``, which must fail it. For the LBF (rails, VF, the
+       output): not built yet, listed as ``thera:row:power_up``.
    * - R11
      - The amplifier benches could feed ``current_amplifier`` from an ideal 1 uA reference,
        while inside the LBF its currents come from the res_xhigh_po bias, whose current moves
@@ -369,6 +373,21 @@ Findings
        run on its schematic.
      - Not built yet (``thera:view:schematic_junctions`` in ``signoff/pending``).
 
+   * - R36
+     - The beta multiplier's reference goes with n UT / R, so it rises with temperature and
+       falls with the resistor's sheet resistance (1700 to 2300 ohm/sq over the corners). On the
+       extracted bias it spans 1.04 uA (ss -40 C) to 2.01 uA (ff 125 C), about 1.9 to 1, against
+       the amplifier's window of 1.0 to 1.5 uA, which is 1.5 to 1. The resistor sets the cold
+       end at 1 uA, so the hot corners run over.
+     - medium
+     - Open. A schematic sketch with nfet_01v8_lvt as the wide device of the pair, so that the
+       resistor carries a threshold difference of about 94 mV that hardly moves with
+       temperature, spread 1.53 to 1 over the nine points (tt 27 C 0.32 uA with 40 um of
+       resistor), close to the window. It departs from the plan's two device types, needs the
+       lvt implant in the generator, and must be reviewed before it is built.
+     - ``bias_iq_min``, ``bias_iq_max`` and their mismatch rows in ``signoff/lbf.toml``; the
+       misses stand in ``signoff/pending`` with ``thera:review:bias_reference_spread``.
+
 Rules for blocks not built yet
 ------------------------------
 
@@ -376,5 +395,6 @@ These rules come from R10 and R11 and hold when the blocks are built.
 
 * The bias cell has a start-up branch that is shown to start the reference from VDD ramps of
   1 us and 1 ms with every node at zero, at every corner and temperature, on the extracted LBF.
+  The bias alone holds this now (``bias_power_up``); the LBF's row is not built yet.
 * The amplifier rows are never signed off with an ideal reference. The amplifier's benches take
   their currents from the extracted bias cell of the same corner, temperature and seed.

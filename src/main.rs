@@ -123,6 +123,11 @@ enum Measurement {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
+    /// Output currents after VDD ramps from zero, against their DC values, from power_up_*.txt
+    PowerUp {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
     /// Gain and nonlinearity of the current amplifier from its amp_*.txt sweeps
     Amplifier {
         /// Run folder (default: $SIGNOFF_DIR)
@@ -189,6 +194,20 @@ fn measure_route(folder: &Path, level: bool) -> Result<(), String> {
 fn measure_supply(folder: &Path) -> Result<(), String> {
     for (name, value) in thera::spice::supply::measure(folder)?.figures() {
         println!("{name} = {value:.6}");
+    }
+    Ok(())
+}
+
+fn measure_power_up(folder: &Path) -> Result<(), String> {
+    let ramps = thera::spice::power_up::measure(folder)?;
+    let worst = ramps.iter().map(|r| r.error_pct).fold(f64::MIN, f64::max);
+    println!("power_up_error_pct = {worst:.6}");
+    for (name, ramp) in thera::spice::power_up::RAMPS.iter().zip(&ramps) {
+        println!("power_up_{name}_error_pct = {:.6}", ramp.error_pct);
+    }
+    // A ramp that never settles prints no settling time; its error already fails the row.
+    if let Some(settle) = ramps.iter().map(|r| r.settle).collect::<Option<Vec<f64>>>() {
+        println!("power_up_settle_us = {:.4}", settle.iter().fold(0.0, |a: f64, &b| a.max(b)) * 1e6);
     }
     Ok(())
 }
@@ -355,6 +374,9 @@ fn main() -> ExitCode {
         Command::Measure {
             what: Measurement::Supply { folder },
         } => run_folder(folder).and_then(|f| measure_supply(&f)),
+        Command::Measure {
+            what: Measurement::PowerUp { folder },
+        } => run_folder(folder).and_then(|f| measure_power_up(&f)),
         Command::Summary { runs, maxima, minima } => summary(runs, maxima, minima),
     };
     match result {

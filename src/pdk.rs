@@ -31,6 +31,9 @@ pub const MET3: Layer = layer(70, 20);
 pub const NSDM: Layer = layer(93, 44);
 pub const PSDM: Layer = layer(94, 20);
 pub const NPC: Layer = layer(95, 20);
+/// Poly resistor marker and the implant of the 2 kOhm/sq resistor.
+pub const POLYRES: Layer = layer(66, 13);
+pub const URPM: Layer = layer(79, 20);
 pub const BOUNDARY: Layer = layer(235, 4);
 
 // label and pin purposes

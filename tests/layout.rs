@@ -62,6 +62,21 @@ fn drawn_sizes_equal_the_netlist() {
 }
 
 #[test]
+fn drawn_resistors_equal_the_netlist() {
+    let mut seen = 0;
+    for (name, cell) in drawn_cells() {
+        let shapes = cell.layout().unwrap();
+        let mut drawn: Vec<(i64, i64)> = shapes.on(pdk::POLYRES).map(|r| (r.width(), r.height())).collect();
+        let mut listed: Vec<(i64, i64)> = cell.resistors().iter().map(|r| (r.width, r.length)).collect();
+        drawn.sort();
+        listed.sort();
+        assert_eq!(drawn, listed, "cell {name}");
+        seen += listed.len();
+    }
+    assert!(seen > 0, "no cell draws a resistor");
+}
+
+#[test]
 fn every_port_is_labelled_on_metal() {
     for (name, cell) in drawn_cells() {
         let shapes = cell.layout().unwrap();

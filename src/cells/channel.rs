@@ -239,6 +239,12 @@ struct Placed {
 /// Draws the block. `ports` are labelled on their met2 tracks; VDD and VSS are labelled on the
 /// n-well tap and on the ring.
 pub fn draw(singles: &[Device], strips: &[Strip], ports: &[&str]) -> Result<ChannelBlock, String> {
+    draw_with_exits(singles, strips, ports, &[])
+}
+
+/// Draws the block with the tracks of `exits` run out over the ring's right side, for a device
+/// that the cell places beside the block.
+pub fn draw_with_exits(singles: &[Device], strips: &[Strip], ports: &[&str], exits: &[&str]) -> Result<ChannelBlock, String> {
     // nfet strips first, so that the small nfets fill in around their few columns, and pfet
     // strips last, beside the small pfets that share nets with the small nfets
     let mut items = Vec::new();
@@ -370,6 +376,13 @@ pub fn draw(singles: &[Device], strips: &[Strip], ports: &[&str]) -> Result<Chan
         if !columns.contains_key(*port) {
             return Err(format!("port {port} reaches no transistor"));
         }
+    }
+    // An exit takes a column past every other, so its track is the last on its line.
+    for (k, exit) in exits.iter().enumerate() {
+        if *exit == "VDD" || *exit == "VSS" || !columns.contains_key(*exit) {
+            return Err(format!("exit {exit} is a rail or reaches no transistor"));
+        }
+        columns.get_mut(*exit).unwrap().push(last_x + (k as i64 + 1) * COLUMN_PITCH);
     }
 
     // tracks by the left-edge rule
@@ -541,6 +554,11 @@ pub fn draw(singles: &[Device], strips: &[Strip], ports: &[&str]) -> Result<Chan
     let ring_y1 = well.y1 + WELL_TO_RING;
     let outer = Rect::new(0, 0, ring_x1 + TAP_WIDTH, ring_y1 + TAP_WIDTH);
     let ring_met1 = devices::tap_ring(&mut shapes, outer, pdk::PSDM);
+    for exit in exits {
+        let track = tracks.get_mut(*exit).unwrap();
+        track.x1 = outer.x1;
+        shapes.add(pdk::MET2, *track);
+    }
 
     // substrate tap between the nfet rows, on li only so that the lower row's straps cross it,
     // and joined to the ring's sides

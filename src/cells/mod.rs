@@ -1,13 +1,16 @@
 //! Typed cells. Each cell is a struct of sizes; its schematic and its layout are both built from
 //! the same list of devices, so LVS compares like with like.
 
+pub mod bias;
 pub mod channel;
 pub mod current_amplifier;
 pub mod current_switch;
 
+pub use bias::Bias;
 pub use current_amplifier::CurrentAmplifier;
 pub use current_switch::{CurrentSwitch, SwitchVariant};
 
+use crate::devices::resistor::Resistor;
 use crate::devices::{Mos, Polarity, Terminal};
 use crate::geometry::Shapes;
 
@@ -208,6 +211,9 @@ pub trait Schematic {
     fn ports(&self) -> Vec<&'static str>;
     /// Every transistor, including those of its strips and their dummies.
     fn devices(&self) -> Vec<Device>;
+    fn resistors(&self) -> Vec<Resistor> {
+        Vec::new()
+    }
 }
 
 /// A cell that draws itself.
@@ -222,7 +228,7 @@ pub trait Layout {
 
 /// Every cell the tool can build, by name.
 pub fn cell_names() -> Vec<&'static str> {
-    vec!["current_switch_feedback", "current_switch_mirror", "current_amplifier"]
+    vec!["current_switch_feedback", "current_switch_mirror", "current_amplifier", "bias"]
 }
 
 /// A built cell: its schematic and its drawing.
@@ -235,6 +241,7 @@ pub fn by_name(name: &str) -> Result<Box<dyn Cell>, String> {
         "current_switch_feedback" => Ok(Box::new(CurrentSwitch::new(SwitchVariant::Feedback))),
         "current_switch_mirror" => Ok(Box::new(CurrentSwitch::new(SwitchVariant::Mirror))),
         "current_amplifier" => Ok(Box::new(CurrentAmplifier::new())),
+        "bias" => Ok(Box::new(Bias::new())),
         _ => Err(format!(
             "unknown cell '{name}'; the cells are: {}",
             cell_names().join(", ")

@@ -2,6 +2,7 @@
 
 pub mod amplifier;
 pub mod figures;
+pub mod power_up;
 pub mod route;
 pub mod run;
 pub mod sign;

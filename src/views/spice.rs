@@ -27,6 +27,10 @@ pub fn subcircuit(cell: &dyn Schematic) -> String {
             ));
         }
     }
+    for resistor in cell.resistors() {
+        text.push_str(&resistor.spice());
+        text.push('\n');
+    }
     text.push_str(&format!(".ends {}\n", cell.name()));
     text
 }

@@ -17,6 +17,7 @@ Built so far:
 |---|---|
 | `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction. Its followers feed diode-connected mirrors whose outputs are the terminals (OUTP sinks the positive part of the input, OUTN sources the negative part). Own rows on the extracted switch for sign resolution, routed-current error, wrong-sign current and supply current, with the terminals at 0.9 V and 0.5 V |
 | `current_switch_mirror` | The rival switch of the plan's comparison: the same decision core with self-cascode NMOS and PMOS mirrors sized for the area budget instead of for the routed error. Drawn, checked and extracted like the feedback switch, with the same rows. `doc/studies/switch_variants.md` compares the two over 40 mismatch seeds |
+| `bias` | A beta multiplier on an own-drawn res_xhigh_po resistor (7.2 um of the 0.35 um width), with a start-up branch and typed outputs (name, source or sink, ratio): IBQL and IBQR source the amplifiers' Iq, IBPL and IBPR sink their tail currents. Drawn, checked and extracted. Own rows on the extracted bias for the output currents (with mismatch), its own supply current and power-up from zero supply; the reference spreads further over the corners than the amplifier accepts (review finding R36) |
 | `current_amplifier` | Schematic only. The locked gain and nonlinearity rows and an own supply row run on the schematic at nine points; the gain rows are met, nonlinearity and supply are not yet |
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
