@@ -3,7 +3,11 @@
 * Loads: both terminals held at 0.9 V. The figure is the current from VDD less
 * the signal that passes through the switch: the current delivered at OUTN, and
 * for a negative input the input itself, which the PMOS diode draws from VDD.
-.options abstol=1e-15 gmin=1e-15
+
+* A shunt of 1e15 ohm on every node (under 2 fA at VDD) lets the fine sweep's first
+* operating point converge without ngspice's transient fallback, which the mirror
+* variant needed at ss and ff 27 C.
+.options abstol=1e-15 gmin=1e-15 rshunt=1e15
 
 vsupply vdd 0 {vdd}
 voutp outp 0 0.9
