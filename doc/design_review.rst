@@ -279,7 +279,9 @@ Findings
      - high
      - Each side of the NMOS mirror is a self-cascode: long lower devices on a strong upper
        pair with the same gate, so that both lower drains sit at the same level.
-     - ``switch_route_error`` and ``switch_route_error_nominal``.
+     - ``switch_route_error`` and ``switch_route_error_nominal``, and ``switch_route_error_low``
+       with both terminals at 0.5 V and ten samples (4.96 % at tt 125 C sample 2 in
+       ``signoff sim``, close to the limit).
    * - R27
      - Junction leakage of the diffusion on OUTP at 125 C passes as wrong-sign current. With
        four cascode fingers on OUTP the extracted switch sank 0.29 to 0.32 nA at OUTP for

@@ -184,6 +184,7 @@ fn measure_route(folder: &Path, level: bool) -> Result<(), String> {
         let (change, input) = thera::spice::route::measure_level(folder)?;
         figures.push(("route_level_pct".into(), change));
         figures.push(("route_level_worst_iin_ua".into(), input * 1e6));
+        figures.push(("route_low_error_pct".into(), thera::spice::route::measure_low(folder)?.error_pct));
     }
     for (name, value) in figures {
         println!("{name} = {value:.6}");

@@ -290,6 +290,9 @@ fn level_reading_needs_the_second_sweep() {
     let figures = Figures::parse(&String::from_utf8_lossy(&output.stdout)).unwrap();
     assert!((figures.get("route_level_pct").unwrap() - 3.0).abs() < 1e-4);
     assert!((figures.get("route_level_worst_iin_ua").unwrap() - 1.0).abs() < 1e-6);
+    // the low sweep's own routed error is that 3 %, the high sweep's nothing
+    assert!((figures.get("route_low_error_pct").unwrap() - 3.0).abs() < 1e-4);
+    assert!(figures.get("route_error_pct").unwrap().abs() < 1e-6);
 
     garble(&folder.join("route_low.txt"), 10);
     assert!(!run(&folder).status.success(), "a garbled route_low.txt must fail");

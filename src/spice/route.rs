@@ -218,6 +218,13 @@ pub fn measure_level(folder: &Path) -> Result<(f64, f64), String> {
     level(&high, &low).map_err(|e| format!("{}: {e}", folder.display()))
 }
 
+/// Reads `route_low.txt`, the sweep with both terminals at the lower level, in a run folder.
+pub fn measure_low(folder: &Path) -> Result<Reading, String> {
+    let path = folder.join("route_low.txt");
+    let table = Table::load(&path)?;
+    read(&table).map_err(|e| format!("{}: {e}", path.display()))
+}
+
 /// Reads `route.txt` in a run folder.
 pub fn measure(folder: &Path) -> Result<Reading, String> {
     let path = folder.join("route.txt");
