@@ -190,7 +190,7 @@ impl Layout for Bias {
     fn layout(&self) -> Result<Shapes, String> {
         let block = channel::draw_with_exits(&self.singles(), &self.strips(), &self.ports(), &["S"])?;
         let mut shapes = block.shapes;
-        let ring = shapes.bbox().ok_or("an empty block")?;
+        let ring = shapes.bbox_of(&[pdk::TAP]).ok_or("a block without its ring")?;
         let track = block.tracks["S"];
         let track_y = track.centre().1;
 
