@@ -2,8 +2,10 @@
 
 pub mod cells;
 pub mod devices;
+pub mod fit;
 pub mod geometry;
 pub mod pdk;
+pub mod pwl;
 pub mod sizing;
 pub mod spice;
 pub mod views;

@@ -1,0 +1,204 @@
+//! Weights of a sum of LBFs on fixed knots, solved as a minimax linear program with microlp.
+
+use microlp::{ComparisonOp, OptimizationDirection, Problem};
+
+use crate::pwl::{self, LbfSum};
+
+use super::target::Target;
+
+/// What a weight may be, set by the gain range, the height limit and the drop threshold.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Limits {
+    /// Least and greatest gain of an amplifier, so of every slope |c| / spacing.
+    pub gain: (f64, f64),
+    /// Greatest height |c|, uA.
+    pub height: f64,
+    /// Least weight worth a cell, uA.
+    pub drop_below: f64,
+}
+
+impl Default for Limits {
+    fn default() -> Limits {
+        Limits { gain: (0.2, 8.0), height: 2.0, drop_below: 0.01 }
+    }
+}
+
+impl Limits {
+    pub fn check(&self) -> Result<(), String> {
+        let (low, high) = self.gain;
+        if !(low > 0.0 && high > low && high.is_finite()) {
+            return Err(format!("gain range {low} to {high} is not an increasing pair of positive numbers"));
+        }
+        if !(self.height > 0.0 && self.height.is_finite()) {
+            return Err(format!("height limit {} uA is not positive", self.height));
+        }
+        if !(self.drop_below >= 0.0 && self.drop_below < self.height) {
+            return Err(format!("drop threshold {} uA is not within 0 to the height limit", self.drop_below));
+        }
+        Ok(())
+    }
+
+    /// Least and greatest |c| for the LBF at knot `i`.
+    pub fn weight_range(&self, knots: &[f64], i: usize) -> (f64, f64) {
+        let (left, right) = pwl::spacings(knots, i);
+        let least = (self.gain.0 * left.max(right)).max(self.drop_below);
+        let greatest = (self.gain.1 * left.min(right)).min(self.height);
+        (least, greatest)
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum State {
+    Free,
+    Positive,
+    Negative,
+    Dropped,
+}
+
+/// Weights on the given knots and the largest error over the target's points, uA. A dropped
+/// LBF has a weight of exactly zero.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Solved {
+    pub sum: LbfSum,
+    pub error: f64,
+    pub programs: usize,
+}
+
+/// Minimax weights within the limits. Every LBF starts free within its greatest weight. One
+/// whose weight comes out under its least is dropped if under half of that, and otherwise held
+/// at its sign and at least its least weight, and the program is solved again.
+pub fn solve(target: &Target, knots: &[f64], limits: &Limits) -> Result<Solved, String> {
+    pwl::check_knots(knots)?;
+    let ranges: Vec<(f64, f64)> = (0..knots.len()).map(|i| limits.weight_range(knots, i)).collect();
+    let mut states: Vec<State> =
+        ranges.iter().map(|&(least, greatest)| if least > greatest { State::Dropped } else { State::Free }).collect();
+    let columns = columns(target, knots);
+    let mut programs = 0;
+    loop {
+        let weights = program(target, &columns, &ranges, &states)?;
+        programs += 1;
+        let mut changed = false;
+        for (i, &c) in weights.iter().enumerate() {
+            let least = ranges[i].0;
+            if states[i] != State::Free || c.abs() >= least {
+                continue;
+            }
+            states[i] = if c.abs() < least / 2.0 {
+                State::Dropped
+            } else if c > 0.0 {
+                State::Positive
+            } else {
+                State::Negative
+            };
+            changed = true;
+        }
+        if !changed {
+            let sum = LbfSum::new(knots.to_vec(), weights)?;
+            let error = max_error(target, &sum);
+            return Ok(Solved { sum, error, programs });
+        }
+    }
+}
+
+/// Residual target - sum at every point of the target.
+pub fn residuals(target: &Target, sum: &LbfSum) -> Vec<f64> {
+    target.x.iter().zip(&target.y).map(|(&x, &y)| y - sum.eval(x)).collect()
+}
+
+pub fn max_error(target: &Target, sum: &LbfSum) -> f64 {
+    pwl::worst(&residuals(target, sum)).map_or(f64::NAN, |(_, r)| r.abs())
+}
+
+/// For every point, the (LBF, value) pairs that are not zero there.
+fn columns(target: &Target, knots: &[f64]) -> Vec<Vec<(usize, f64)>> {
+    target
+        .x
+        .iter()
+        .map(|&x| {
+            let k = knots.partition_point(|&d| d <= x);
+            let near = [k.saturating_sub(1), k.min(knots.len() - 1)];
+            let mut terms: Vec<(usize, f64)> = Vec::new();
+            for i in near {
+                let value = pwl::basis(knots, i, x);
+                if value != 0.0 && !terms.iter().any(|&(j, _)| j == i) {
+                    terms.push((i, value));
+                }
+            }
+            terms
+        })
+        .collect()
+}
+
+fn program(target: &Target, columns: &[Vec<(usize, f64)>], ranges: &[(f64, f64)], states: &[State]) -> Result<Vec<f64>, String> {
+    let mut problem = Problem::new(OptimizationDirection::Minimize);
+    let error = problem.add_var(1.0, (0.0, f64::INFINITY));
+    let variables: Vec<Option<microlp::Variable>> = states
+        .iter()
+        .zip(ranges)
+        .map(|(state, &(least, greatest))| match state {
+            State::Free => Some(problem.add_var(0.0, (-greatest, greatest))),
+            State::Positive => Some(problem.add_var(0.0, (least, greatest))),
+            State::Negative => Some(problem.add_var(0.0, (-greatest, -least))),
+            State::Dropped => None,
+        })
+        .collect();
+    for (terms, &y) in columns.iter().zip(&target.y) {
+        let mut row: Vec<(microlp::Variable, f64)> =
+            terms.iter().filter_map(|&(i, value)| variables[i].map(|v| (v, value))).collect();
+        row.push((error, -1.0));
+        problem.add_constraint(row.clone(), ComparisonOp::Le, y);
+        row.last_mut().unwrap().1 = 1.0;
+        problem.add_constraint(row, ComparisonOp::Ge, y);
+    }
+    let solution = problem
+        .solve()
+        .map_err(|e| format!("minimax program: {e}"))?
+        .into_solution()
+        .map_err(|_| "minimax program stopped without a solution".to_string())?;
+    Ok(variables.iter().map(|v| v.map_or(0.0, |v| solution.var_value(v))).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sampled(x: &[f64], y: &[f64]) -> Target {
+        Target::new("test", x.to_vec(), y.to_vec()).unwrap()
+    }
+
+    #[test]
+    fn a_line_is_met_exactly() {
+        let x: Vec<f64> = (0..21).map(|k| -1.0 + 0.1 * k as f64).collect();
+        let y: Vec<f64> = x.iter().map(|v| 0.5 + 0.3 * v).collect();
+        let solved = solve(&sampled(&x, &y), &[-1.0, 0.0, 1.0], &Limits::default()).unwrap();
+        assert!(solved.error < 1e-9, "{solved:?}");
+        assert!((solved.sum.weights[1] - 0.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn minimax_of_a_parabola_on_one_segment() {
+        // x^2 on [0, 1] by one line: the best line is x - 1/8, error 1/8
+        let x: Vec<f64> = (0..=100).map(|k| k as f64 / 100.0).collect();
+        let y: Vec<f64> = x.iter().map(|v| v * v).collect();
+        let target = sampled(&x, &y);
+        let limits = Limits { gain: (0.1, 8.0), drop_below: 0.0, ..Limits::default() };
+        let solved = solve(&target, &[0.0, 1.0], &limits).unwrap();
+        assert!((solved.error - 0.125).abs() < 1e-9, "{}", solved.error);
+        assert!((solved.sum.weights[0] + 0.125).abs() < 1e-9 && (solved.sum.weights[1] - 0.875).abs() < 1e-9);
+
+        // a least gain of 0.2 holds -1/8 at -0.2, so the line runs 0.075 lower
+        let solved = solve(&target, &[0.0, 1.0], &Limits::default()).unwrap();
+        assert_eq!(solved.programs, 2);
+        assert!((solved.sum.weights[0] + 0.2).abs() < 1e-9, "{:?}", solved.sum.weights);
+        assert!((solved.error - 0.2).abs() < 1e-9, "{}", solved.error);
+    }
+
+    #[test]
+    fn the_limits_refuse_nonsense() {
+        assert!(Limits::default().check().is_ok());
+        assert!(Limits { gain: (0.0, 8.0), ..Limits::default() }.check().is_err());
+        assert!(Limits { gain: (8.0, 0.2), ..Limits::default() }.check().is_err());
+        assert!(Limits { height: 0.0, ..Limits::default() }.check().is_err());
+        assert!(Limits { drop_below: 2.0, ..Limits::default() }.check().is_err());
+    }
+}
