@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use thera::cells;
+use thera::fit;
 use thera::pdk;
 use thera::sizing;
 use thera::spice::summary::{Bound, Limit, summarize};
@@ -55,6 +56,26 @@ enum Command {
         #[command(subcommand)]
         what: Measurement,
     },
+    /// Fit a target curve as a sum of LBFs and write each cell's settings
+    Fit {
+        /// Target file (TOML)
+        target: PathBuf,
+        /// Segments between the target's first and last input
+        #[arg(long)]
+        segments: usize,
+        /// Least and greatest amplifier gain
+        #[arg(long, num_args = 2, value_names = ["LEAST", "GREATEST"], default_values_t = [0.2, 8.0])]
+        gain: Vec<f64>,
+        /// An LBF under this weight, uA, is dropped and the rest fitted again
+        #[arg(long, default_value_t = 0.01)]
+        drop_below: f64,
+        /// Seed of the annealing
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        /// Settings file (default: build/fit/TARGET_nSEGMENTS.toml)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Mean, sigma and worst of figures over the runs of a study, each a folder with figures.txt
     Summary {
         /// Run folders
@@ -67,6 +88,50 @@ enum Command {
         #[arg(long = "min", value_name = "NAME=LIMIT", value_parser = lower_limit)]
         minima: Vec<Limit>,
     },
+}
+
+fn fit_target(target_path: &Path, segments: usize, gain: &[f64], drop_below: f64, seed: u64, out: &Option<PathBuf>) -> Result<(), String> {
+    let target = fit::Target::load(target_path)?;
+    let mut options = fit::Options::new(segments);
+    options.seed = seed;
+    options.limits.gain = (gain[0], gain[1]);
+    options.limits.drop_below = drop_below;
+
+    let bar = indicatif::ProgressBar::new(options.evaluations() as u64);
+    bar.set_style(
+        indicatif::ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len}")
+            .map_err(|e| e.to_string())?
+            .progress_chars("=> "),
+    );
+    bar.set_message(format!("fitting {} with {segments} segments", target.name));
+    let started = std::time::Instant::now();
+    let result = fit::fit(&target, &options, &mut |done| bar.set_position(done as u64));
+    bar.finish_and_clear();
+    let result = result?;
+    let seconds = started.elapsed().as_secs_f64();
+
+    println!("# {}: {segments} segments, seed {seed}", target.name);
+    println!("{:>4} {:>12} {:>12}", "lbf", "knot_ua", "weight_ua");
+    for (i, (d, c)) in result.sum.knots.iter().zip(&result.sum.weights).enumerate() {
+        let note = if *c == 0.0 { "  dropped" } else { "" };
+        println!("{i:>4} {d:>12.6} {c:>12.6}{note}");
+    }
+    println!("error_pct = {:.7}", result.error_pct);
+    println!("error_ua = {:.6e}", result.error);
+    println!("evaluations = {}", result.evaluations);
+    println!("seconds = {seconds:.3}");
+
+    let out = out.clone().unwrap_or_else(|| {
+        let stem = target_path.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
+        PathBuf::from(format!("build/fit/{stem}_n{segments}.toml"))
+    });
+    if let Some(folder) = out.parent().filter(|f| !f.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+    }
+    let text = fit::to_toml(&target_path.display().to_string(), &target, &result, &options.limits)?;
+    std::fs::write(&out, text).map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+    println!("settings: {}", out.display());
+    Ok(())
 }
 
 fn upper_limit(text: &str) -> Result<Limit, String> {
@@ -356,6 +421,9 @@ fn main() -> ExitCode {
             what: Measurement::Supply { folder },
         } => run_folder(folder).and_then(|f| measure_supply(&f)),
         Command::Summary { runs, maxima, minima } => summary(runs, maxima, minima),
+        Command::Fit { target, segments, gain, drop_below, seed, out } => {
+            fit_target(target, *segments, gain, *drop_below, *seed, out)
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -74,9 +74,9 @@ pub fn solve(target: &Target, knots: &[f64], limits: &Limits) -> Result<Solved, 
         ranges.iter().map(|&(least, greatest)| if least > greatest { State::Dropped } else { State::Free }).collect();
     let columns = columns(target, knots);
     let mut programs = 0;
+    let mut points = starting_points(target, knots);
     loop {
-        let weights = program(target, &columns, &ranges, &states)?;
-        programs += 1;
+        let weights = exchange(target, &columns, &ranges, &states, &mut points, &mut programs)?;
         let mut changed = false;
         for (i, &c) in weights.iter().enumerate() {
             let least = ranges[i].0;
@@ -109,6 +109,59 @@ pub fn max_error(target: &Target, sum: &LbfSum) -> f64 {
     pwl::worst(&residuals(target, sum)).map_or(f64::NAN, |(_, r)| r.abs())
 }
 
+/// Every eighth point, both ends and the points on either side of every knot.
+fn starting_points(target: &Target, knots: &[f64]) -> Vec<usize> {
+    let last = target.x.len() - 1;
+    let mut points: Vec<usize> = (0..=last).step_by(8).collect();
+    points.push(last);
+    for &d in knots {
+        let k = target.x.partition_point(|&x| x < d);
+        points.extend([k.saturating_sub(1), k.min(last)]);
+    }
+    points.sort_unstable();
+    points.dedup();
+    points
+}
+
+/// The program over a growing subset of the points: solved on the subset, then every segment's
+/// worst point beyond the subset's error joins it, until none is. The subset's optimum then
+/// holds at every point, so it is the optimum of the whole program.
+fn exchange(
+    target: &Target,
+    columns: &[Vec<(usize, f64)>],
+    ranges: &[(f64, f64)],
+    states: &[State],
+    points: &mut Vec<usize>,
+    programs: &mut usize,
+) -> Result<Vec<f64>, String> {
+    let tolerance = 1e-12 * target.peak();
+    loop {
+        let (weights, error) = program(target, columns, ranges, states, points)?;
+        *programs += 1;
+        let residual = |k: usize| target.y[k] - columns[k].iter().map(|&(i, v)| weights[i] * v).sum::<f64>();
+        let mut added = Vec::new();
+        let mut segment_worst: Option<(usize, f64)> = None;
+        let mut segment = usize::MAX;
+        for k in 0..target.x.len() {
+            let here = columns[k].first().map_or(usize::MAX, |&(i, _)| i);
+            if here != segment {
+                added.extend(segment_worst.take().map(|(j, _)| j));
+                segment = here;
+            }
+            let r = residual(k).abs();
+            if r > error + tolerance && segment_worst.is_none_or(|(_, w)| r > w) {
+                segment_worst = Some((k, r));
+            }
+        }
+        added.extend(segment_worst.map(|(j, _)| j));
+        added.retain(|k| !points.contains(k));
+        if added.is_empty() {
+            return Ok(weights);
+        }
+        points.extend(added);
+    }
+}
+
 /// For every point, the (LBF, value) pairs that are not zero there.
 fn columns(target: &Target, knots: &[f64]) -> Vec<Vec<(usize, f64)>> {
     target
@@ -129,7 +182,13 @@ fn columns(target: &Target, knots: &[f64]) -> Vec<Vec<(usize, f64)>> {
         .collect()
 }
 
-fn program(target: &Target, columns: &[Vec<(usize, f64)>], ranges: &[(f64, f64)], states: &[State]) -> Result<Vec<f64>, String> {
+fn program(
+    target: &Target,
+    columns: &[Vec<(usize, f64)>],
+    ranges: &[(f64, f64)],
+    states: &[State],
+    points: &[usize],
+) -> Result<(Vec<f64>, f64), String> {
     let mut problem = Problem::new(OptimizationDirection::Minimize);
     let error = problem.add_var(1.0, (0.0, f64::INFINITY));
     let variables: Vec<Option<microlp::Variable>> = states
@@ -142,7 +201,8 @@ fn program(target: &Target, columns: &[Vec<(usize, f64)>], ranges: &[(f64, f64)]
             State::Dropped => None,
         })
         .collect();
-    for (terms, &y) in columns.iter().zip(&target.y) {
+    for &k in points {
+        let (terms, y) = (&columns[k], target.y[k]);
         let mut row: Vec<(microlp::Variable, f64)> =
             terms.iter().filter_map(|&(i, value)| variables[i].map(|v| (v, value))).collect();
         row.push((error, -1.0));
@@ -155,7 +215,21 @@ fn program(target: &Target, columns: &[Vec<(usize, f64)>], ranges: &[(f64, f64)]
         .map_err(|e| format!("minimax program: {e}"))?
         .into_solution()
         .map_err(|_| "minimax program stopped without a solution".to_string())?;
-    Ok(variables.iter().map(|v| v.map_or(0.0, |v| solution.var_value(v))).collect())
+    // microlp meets a bound to within 1e-7, so every weight is put back inside its own
+    let weights = variables
+        .iter()
+        .zip(states.iter().zip(ranges))
+        .map(|(v, (state, &(least, greatest)))| {
+            let value = v.map_or(0.0, |v| solution.var_value(v));
+            match state {
+                State::Free => value.clamp(-greatest, greatest),
+                State::Positive => value.clamp(least, greatest),
+                State::Negative => value.clamp(-greatest, -least),
+                State::Dropped => 0.0,
+            }
+        })
+        .collect();
+    Ok((weights, solution.var_value(error)))
 }
 
 #[cfg(test)]
