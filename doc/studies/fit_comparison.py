@@ -21,24 +21,34 @@ INPUT_RANGE = (-1.0, 1.0)
 
 
 def read_target(path):
+    """Points of the target and a function giving it anywhere in its range."""
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     if "grid" in data:
         grid = data["grid"]
-        x = np.linspace(grid["start"], grid["stop"], grid["points"])
         names = {
-            "x": x, "pi": np.pi, "sin": np.sin, "cos": np.cos, "exp": np.exp, "sqrt": np.sqrt,
+            "pi": np.pi, "sin": np.sin, "cos": np.cos, "exp": np.exp, "sqrt": np.sqrt,
             "abs": np.abs, "min": np.minimum, "max": np.maximum,
         }
-        y = np.broadcast_to(eval(grid["expression"], {"__builtins__": {}}, names), x.shape).astype(float)
+
+        def value(x):
+            result = eval(grid["expression"], {"__builtins__": {}}, dict(names, x=x))
+            return np.broadcast_to(result, np.shape(x)).astype(float)
+
+        x = np.linspace(grid["start"], grid["stop"], grid["points"])
+        y = value(x)
     else:
         x = np.asarray(data["samples"]["x"], float)
         y = np.asarray(data["samples"]["y"], float)
+
+        def value(v):
+            return np.interp(v, x, y)
+
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.diff(x) > 0)):
         sys.exit(f"{path}: not a usable target")
     if x[0] < INPUT_RANGE[0] or x[-1] > INPUT_RANGE[1]:
         sys.exit(f"{path}: input outside the cell's range")
-    return x, y
+    return x, y, value
 
 
 def hats(x, knots):
@@ -56,9 +66,15 @@ def bounds_of(knots):
     return low, high
 
 
-def minimax(x, y, knots):
-    """Weights within the gain range and height limit, and the largest error. A weight under its
-    least is dropped when under half of it and held at its sign otherwise, then solved again."""
+def minimax(target, knots):
+    """Weights within the gain range and height limit, and the largest error over the target's
+    points and the knots. A weight under its least is dropped when under half of it and held at
+    its sign otherwise, then solved again."""
+    x0, y0, value = target
+    inner = knots[1:-1]
+    extra = inner[~np.isin(inner, x0)]
+    x = np.concatenate([x0, extra])
+    y = np.concatenate([y0, value(extra)])
     phi = hats(x, knots)
     count = len(knots)
     low, high = bounds_of(knots)
@@ -99,7 +115,8 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
 
-    x, y = read_target(args.target)
+    target = read_target(args.target)
+    x, y, _ = target
     start, stop = x[0], x[-1]
     gap = 1e-6 * (stop - start)
     peak = np.max(np.abs(y))
@@ -111,7 +128,7 @@ def main():
         knots = knots_of(inner)
         if np.min(np.diff(knots)) < gap:
             return 10.0 * peak
-        return minimax(x, y, knots)[1]
+        return minimax(target, knots)[1]
 
     began = time.perf_counter()
     if args.segments > 1:
@@ -122,7 +139,7 @@ def main():
         knots = knots_of(result.x)
     else:
         knots = np.array([start, stop])
-    weights, error = minimax(x, y, knots)
+    weights, error = minimax(target, knots)
     seconds = time.perf_counter() - began
 
     print("knots_ua = " + ", ".join(f"{v:.9f}" for v in knots))

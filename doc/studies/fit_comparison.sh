@@ -5,6 +5,8 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 thera=${THERA:-build/bin/thera}
 mkdir -p build/fit
+# one core for numpy and HiGHS as well
+export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
 
 figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 

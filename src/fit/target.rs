@@ -10,11 +10,13 @@ use super::expression::Expression;
 pub const INPUT_RANGE: (f64, f64) = (-1.0, 1.0);
 
 /// A target as points: inputs strictly increasing within the input range, outputs finite.
+/// Between its points a target is its expression, or the line between samples.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Target {
     pub name: String,
     pub x: Vec<f64>,
     pub y: Vec<f64>,
+    pub expression: Option<Expression>,
 }
 
 #[derive(Deserialize)]
@@ -52,18 +54,22 @@ impl Target {
             return Err("the target file is empty".into());
         }
         let file: File = toml::from_str(text).map_err(|e| e.message().to_string())?;
-        let (x, y) = match (file.grid, file.samples) {
-            (Some(grid), None) => grid.points()?,
+        match (file.grid, file.samples) {
+            (Some(grid), None) => {
+                let (x, y, expression) = grid.points()?;
+                let mut target = Target::new(&file.name, x, y)?;
+                target.expression = Some(expression);
+                Ok(target)
+            }
             (None, Some(samples)) => {
                 if samples.x.len() != samples.y.len() {
                     return Err(format!("{} inputs and {} outputs", samples.x.len(), samples.y.len()));
                 }
-                (samples.x, samples.y)
+                Target::new(&file.name, samples.x, samples.y)
             }
-            (None, None) => return Err("missing field `grid` or `samples`".into()),
-            (Some(_), Some(_)) => return Err("a target has either `grid` or `samples`, not both".into()),
-        };
-        Target::new(&file.name, x, y)
+            (None, None) => Err("missing field `grid` or `samples`".into()),
+            (Some(_), Some(_)) => Err("a target has either `grid` or `samples`, not both".into()),
+        }
     }
 
     pub fn new(name: &str, x: Vec<f64>, y: Vec<f64>) -> Result<Target, String> {
@@ -81,7 +87,7 @@ impl Target {
         if let Some(k) = x.windows(2).position(|w| w[1] <= w[0]) {
             return Err(format!("inputs are not increasing at point {} ({} then {})", k + 1, x[k], x[k + 1]));
         }
-        let target = Target { name: name.to_string(), x, y };
+        let target = Target { name: name.to_string(), x, y, expression: None };
         if target.peak() == 0.0 {
             return Err("the target is zero everywhere".into());
         }
@@ -91,6 +97,17 @@ impl Target {
     /// Largest magnitude of the output, the scale of every relative error.
     pub fn peak(&self) -> f64 {
         self.y.iter().fold(0.0, |m, v| m.max(v.abs()))
+    }
+
+    /// The target at any input from its first point to its last.
+    pub fn value(&self, input: f64) -> f64 {
+        if let Some(expression) = &self.expression {
+            return expression.eval(input);
+        }
+        let last = self.x.len() - 1;
+        let k = self.x.partition_point(|&v| v <= input).clamp(1, last);
+        let (x0, x1, y0, y1) = (self.x[k - 1], self.x[k], self.y[k - 1], self.y[k]);
+        y0 + (y1 - y0) * (input - x0) / (x1 - x0)
     }
 
     pub fn start(&self) -> f64 {
@@ -103,7 +120,7 @@ impl Target {
 }
 
 impl Grid {
-    fn points(&self) -> Result<(Vec<f64>, Vec<f64>), String> {
+    fn points(&self) -> Result<(Vec<f64>, Vec<f64>, Expression), String> {
         if self.points < 2 {
             return Err(format!("a grid of {} point(s)", self.points));
         }
@@ -116,7 +133,7 @@ impl Grid {
             .map(|k| if k + 1 == self.points { self.stop } else { self.start + step * k as f64 })
             .collect();
         let y = x.iter().map(|&v| expression.eval(v)).collect();
-        Ok((x, y))
+        Ok((x, y, expression))
     }
 }
 
@@ -134,6 +151,9 @@ mod tests {
         assert_eq!(target.peak(), 2.0);
         let sampled = Target::parse("name = \"s\"\n[samples]\nx = [-0.5, 0.25]\ny = [0.0, -0.75]\n").unwrap();
         assert_eq!((sampled.start(), sampled.stop(), sampled.peak()), (-0.5, 0.25, 0.75));
+        assert_eq!(sampled.value(-0.25), -0.25);
+        assert_eq!(sampled.value(0.25), -0.75);
+        assert_eq!(target.value(0.3), 0.6);
     }
 
     fn refused(text: &str, words: &str) {
