@@ -3,7 +3,7 @@ CARGO ?= cargo
 THERA := build/bin/thera
 CONFIGS := signoff/lbf.toml signoff/gmc.toml
 
-.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset study-switch-crossing study-switch-variants
+.PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset study-switch-crossing study-switch-variants study-fit-comparison
 
 all: cells
 
@@ -81,3 +81,7 @@ study-switch-crossing: cells
 # both switch variants over 40 mismatch seeds, extracted (doc/studies/switch_variants.md)
 study-switch-variants: cells
 	doc/studies/switch_variants.sh $${JOBS:-4}
+
+# Rust and scipy fits of both targets for 4 to 8 segments, one run at a time (doc/studies/fit_comparison.md)
+study-fit-comparison: $(THERA)
+	doc/studies/fit_comparison.sh

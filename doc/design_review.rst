@@ -96,7 +96,11 @@ Findings
      - medium
      - The fit keeps every slope inside the gain range at every corner, drops small weights and
        refits.
-     - Not built yet (fit unit cases).
+     - ``tests/fit_cases.rs``: on an odd target with knots symmetric about zero the middle
+       weight is dropped and the error does not rise; a tip that needs a gain of 8.1 and a flat
+       line that needs 0.199 are refitted inside the range, while 7.9 and 0.201 are met exactly;
+       the cell settings refuse a gain of 8.01 or 0.199 and a height of 2.0025 uA. The
+       breakpoint row over the LBFs that remain is not built yet (no LBF cell).
    * - R8
      - The supply bench swept IIN with IKNOT at zero, missing ``e`` of 2 uA.
      - medium

@@ -382,7 +382,7 @@ pub fn to_toml(target_path: &str, target: &Target, fit: &Fit, limits: &Limits) -
         target.peak()
     );
     text += &format!("target = {:?}\n", target.name);
-    text += &format!("error_ua = {:.12}\nerror_pct = {:.12}\n", fit.error, fit.error_pct);
+    text += &format!("error_ua = {:.6e}\nerror_pct = {:.6e}\n", fit.error, fit.error_pct);
     text += &format!("gain_range = [{}, {}]\n", limits.gain.0, limits.gain.1);
     text += &format!("knots_ua = [{}]\n", list(&fit.sum.knots));
     text += &format!("weights_ua = [{}]\n", list(&fit.sum.weights));

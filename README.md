@@ -21,6 +21,12 @@ Built so far:
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
+The fit, which needs no circuit, is built too. `thera fit` places the knots of a target curve by
+multi-molecule simulated annealing and steepest descent, solves the weights of every candidate as
+a minimax linear program, and keeps every LBF inside the gain range, the 2 uA height and the
++/-1 uA input range (review finding R7). `doc/studies/fit_comparison.md` compares it with an
+independent scipy fit.
+
 The amplifier is sized by a square-law model whose parameters `thera` fits from single-device
 ngspice runs at the currents the devices carry (`src/sizing.rs`, equations (5) and (6) of
 "Current-Mode Piecewise-Linear Function Generators" in single-rail form). The model against the
@@ -41,6 +47,12 @@ mismatch (`doc/corners.md`); it needs the netlist that a `signoff run` has extra
 extracted netlists and prints each group's mean, sigma and worst through `thera summary`
 (`doc/studies/switch_variants.md`).
 `make study-gain-prediction` and `make study-amplifier-offset` repeat the two amplifier studies.
+`thera fit TARGET --segments N` fits a target file (`tests/cases/targets/`) with N segments
+between its first and last input, prints every knot and weight and the minimax error in % of the
+target's peak, and writes IKNOT, IPEAK, AL, AR and WSIGN of every cell that remains to
+`build/fit/TARGET_nN.toml` (or `--out`). `--gain LEAST GREATEST` sets the gain range (0.2 to 8 by
+default), `--drop-below` the weight under which an LBF is dropped (0.01 uA) and `--seed` the seed.
+`make study-fit-comparison` repeats the scipy comparison.
 `thera predict --corner C --temp T` prints the predicted gain over the VC range, and `thera size`
 checks the amplifier's headroom, gate swing, top gain and output-pair budget at the nine points
 (Iq is the bias input, whose window the sizing checks on its inputs) (it exits non-zero while a budget is missed). `thera build --help` and `thera measure
@@ -52,10 +64,14 @@ checks the amplifier's headroom, gate swing, top gain and output-pair budget at 
 |---|---|
 | Rust (cargo) | The `thera` tool and its tests |
 | ngspice | Every simulation, with `libs.tech/combined/sky130.lib.spice` from the kit |
-| Python 3 with numpy | The independent readings in `tests/cases/` (`numpy_reading.py`, `equation5.py`); their printouts are committed beside them |
+| Python 3 with numpy | The independent readings in `tests/cases/` (`numpy_reading.py`, `equation5.py`); their printouts are committed beside them. `numpy_error.py` reads a fit on a dense grid inside the tests |
+| scipy 1.17.1 | The independent fit of the fit comparison, also run by one short test; `.ci/run` installs it with pip when it is missing |
 | Magic, netgen, KLayout | Run by `signoff` for DRC, LVS and extraction |
 | `signoff` | The project's sign-off. Its last line must read `SIGNOFF PASS` for anything to count as signed off; `SIGNOFF OPEN` means that every failure is on the pending list |
 | SKY130A | The process kit, found through `PDK_ROOT` |
 
 The crates are gds21 0.2.0 and lef21 0.2.0 (the newest releases that are not pre-releases),
-clap 4, serde, serde_json and toml.
+clap 4, serde, serde_json, toml, microlp 0.7 and indicatif 0.18. microlp solves the fit's minimax
+programs. It is a maintained simplex solver in pure Rust, so nothing outside Cargo has to be
+installed, and it holds variable bounds exactly, which the gain limits of every weight rely on.
+indicatif draws the fit's progress bar, and only on a terminal.
