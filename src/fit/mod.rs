@@ -23,7 +23,7 @@ pub struct Options {
     /// Moves of every molecule at each temperature.
     pub moves: usize,
     pub cooling: f64,
-    /// Evaluations allowed to the steepest descent.
+    /// Evaluations allowed to each of the three steepest descents.
     pub descent: usize,
 }
 
@@ -34,8 +34,8 @@ impl Options {
             limits: Limits::default(),
             seed: 1,
             molecules: 8,
-            stages: 30,
-            moves: 12,
+            stages: 40,
+            moves: 25,
             cooling: 0.8,
             descent: 2500,
         }
@@ -43,7 +43,7 @@ impl Options {
 
     /// Evaluations of the whole fit, the length of its progress bar.
     pub fn evaluations(&self) -> usize {
-        self.molecules * (1 + self.stages * self.moves) + self.descent
+        self.molecules * (1 + self.stages * self.moves) + 1 + 3 * self.descent
     }
 }
 
@@ -252,7 +252,8 @@ fn anneal_and_descend(search: &mut Search, random: &mut Random, options: &Option
                 inner.sort_by(f64::total_cmp);
                 let energy = search.energy(&inner)?;
                 let rise = energy - molecule.energy;
-                if rise <= 0.0 || (energy.is_finite() && random.uniform() < (-rise / temperature).exp()) {
+                let stuck = !molecule.energy.is_finite();
+                if rise <= 0.0 || stuck || (energy.is_finite() && random.uniform() < (-rise / temperature).exp()) {
                     *molecule = Molecule { inner, energy };
                 }
             }
@@ -260,16 +261,22 @@ fn anneal_and_descend(search: &mut Search, random: &mut Random, options: &Option
         temperature *= options.cooling;
     }
 
-    // the centre of the better half (equation (5)), or the best visited if that is lower
+    // The descent starts from the centre of the better half (equation (5)). Because the error
+    // has many shallow valleys, it also starts from the best molecule and the best point visited.
     molecules.sort_by(|a, b| a.energy.total_cmp(&b.energy));
     let valley = &molecules[..molecules.len().div_ceil(2)];
     let centre: Vec<f64> =
         (0..inner_count).map(|k| valley.iter().map(|m| m.inner[k]).sum::<f64>() / valley.len() as f64).collect();
     let centre_energy = search.energy(&centre)?;
-    let (best_inner, best_energy) = search.best.as_ref().map(|(i, s)| (i.clone(), s.error)).unwrap();
-    let (point, energy) = if centre_energy <= best_energy { (centre, centre_energy) } else { (best_inner, best_energy) };
-
-    descend(search, point, energy, options.descent, span / (4.0 * options.segments as f64))
+    let (visited, visited_energy) = search.best.as_ref().map(|(i, s)| (i.clone(), s.error)).unwrap();
+    let mut starts = vec![(centre, centre_energy), (molecules[0].inner.clone(), molecules[0].energy)];
+    if !starts.iter().any(|(point, _)| *point == visited) {
+        starts.push((visited, visited_energy));
+    }
+    for (point, energy) in starts {
+        descend(search, point, energy, options.descent, span / (4.0 * options.segments as f64))?;
+    }
+    Ok(())
 }
 
 fn reflect(value: f64, start: f64, stop: f64) -> f64 {
