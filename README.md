@@ -73,5 +73,5 @@ checks the amplifier's headroom, gate swing, top gain and output-pair budget at 
 The crates are gds21 0.2.0 and lef21 0.2.0 (the newest releases that are not pre-releases),
 clap 4, serde, serde_json, toml, microlp 0.7 and indicatif 0.18. microlp solves the fit's minimax
 programs. It is a maintained simplex solver in pure Rust, so nothing outside Cargo has to be
-installed, and it holds variable bounds exactly, which the gain limits of every weight rely on.
+installed, and each weight's gain limits go in as that variable's bounds.
 indicatif draws the fit's progress bar, and only on a terminal.

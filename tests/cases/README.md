@@ -16,3 +16,16 @@ readings (see their own READMEs).
 project root after `make cells`), and `ngspice -b deck.sp` in the folder writes `table.txt` and
 `branches.txt`. `tests/supply_cases.rs` compares the supply-less-signal reading of `table.txt`
 with the sum of the branch currents.
+
+`targets` holds the target curves of the fit. `triangle_to_sine.toml` and `trapezoid.toml` are
+the two targets of the fit comparison, `odd_sine.toml` is the odd target of review finding R7,
+and `two_segments.toml` is a sampled target that two segments meet exactly. Its points were
+printed by
+
+```
+python3 -c "xs = [round(-1 + 0.1 * k, 10) for k in range(21)]; print([round(min(0.3 + (x + 1), 1.5 - 1.125 * (x - 0.2)), 12) for x in xs])"
+```
+
+`numpy_error.py` evaluates a `thera fit` settings file on a dense grid with numpy alone, from the
+knots and weights and again from the cells' IKNOT, IPEAK, AL, AR and WSIGN, and
+`tests/fit_cases.rs` runs it on a fresh fit of the sine with four segments.
