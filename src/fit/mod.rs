@@ -51,7 +51,7 @@ impl Options {
 pub struct Fit {
     /// Every knot, the target's ends included, and its weight; a dropped LBF weighs exactly 0.
     pub sum: LbfSum,
-    /// Largest error over the target's points, uA.
+    /// Largest error over the target's points and the knots, uA.
     pub error: f64,
     /// The same in % of the target's peak.
     pub error_pct: f64,
