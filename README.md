@@ -66,7 +66,7 @@ checks the amplifier's headroom, gate swing, top gain and output-pair budget at 
 | Rust (cargo) | The `thera` tool and its tests |
 | ngspice | Every simulation, with `libs.tech/combined/sky130.lib.spice` from the kit |
 | Python 3 with numpy | The independent readings in `tests/cases/` (`numpy_reading.py`, `equation5.py`); their printouts are committed beside them. `numpy_error.py` reads a fit on a dense grid inside the tests |
-| scipy 1.17.1 | The independent fit of the fit comparison, also run by one short test; `.ci/run` installs it with pip when it is missing |
+| scipy 1.17.1 | The independent fit of the fit comparison, also run by one short test. `.ci/run` installs numpy 2.4.6 and scipy 1.17.1 with pip into a venv of its own (`build/venv`), because the system's python3 takes no packages from pip |
 | Magic, netgen, KLayout | Run by `signoff` for DRC, LVS and extraction |
 | `signoff` | The project's sign-off. Its last line must read `SIGNOFF PASS` for anything to count as signed off; `SIGNOFF OPEN` means that every failure is on the pending list |
 | SKY130A | The process kit, found through `PDK_ROOT` |
