@@ -17,7 +17,9 @@ ngspice on the sketch with and without diffusion areas and on the extracted swit
 sketches of switches without followers, and R32 to R35 by one reviewer who had no part in it,
 given the requirements, the plan and a sketch of a plain-mirror variant, and who ran ngspice on
 sketches with diffusion areas. R36 was found while the bias was built, on its extracted layout
-and on schematic sketches. "Not built yet" means that the
+and on schematic sketches, and R37 to R40 by one reviewer who had no part in it, given the plan,
+the sizing's window, the bias as built and R36, and who ran ngspice on schematic sketches.
+"Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
 Findings
@@ -386,13 +388,56 @@ Findings
        the amplifier's window of 1.0 to 1.5 uA, which is 1.5 to 1. The resistor sets the cold
        end at 1 uA, so the hot corners run over.
      - medium
-     - Open. A schematic sketch with nfet_01v8_lvt as the wide device of the pair, so that the
-       resistor carries a threshold difference of about 94 mV that hardly moves with
-       temperature, spread 1.53 to 1 over the nine points (tt 27 C 0.32 uA with 40 um of
-       resistor), close to the window. It departs from the plan's two device types, needs the
-       lvt implant in the generator, and must be reviewed before it is built.
+     - Open, see R37 to R39. A schematic sketch with nfet_01v8_lvt as the wide device of the
+       pair, so that the resistor carries a threshold difference of about 94 mV that hardly
+       moves with temperature, spread 1.53 to 1 over the nine points (tt 27 C 0.32 uA with
+       40 um of resistor). It was given to a reviewer, who found that it cannot hold the window
+       (R38).
      - ``bias_iq_min``, ``bias_iq_max`` and their mismatch rows in ``signoff/lbf.toml``; the
        misses stand in ``signoff/pending`` with ``thera:review:bias_reference_spread``.
+
+   * - R37
+     - The resistor's sheet resistance alone spans 2300 to 1700 ohm/sq, 1.35 to 1, of the
+       window's 1.5 to 1, which leaves about +/-5 % for temperature, devices and mismatch. The
+       specification pairs ss with the high resistor and ff with the low one; with the pairs
+       crossed (not a corner of the specification) the reviewer's best design spanned 0.988 to
+       1.512 uA. The model also gives the resistor body a temperature coefficient of -2470
+       ppm/K; whether ngspice applies it to the body was not settled (an earlier run saw only the
+       heads move between 25 and 27 C).
+     - high
+     - Open. Either the window is widened (the reviewer derived that 0.95 to 1.6 uA would cost
+       the amplifier about 1.2 uA with the design of R39, if its blocks scale with Iq), or the
+       reference is trimmed once at 27 C, which only helps a reference that is flat with
+       temperature.
+     - ``bias_iq_min`` and ``bias_iq_max`` at the specification's corners;
+       ``thera:review:bias_reference_spread``.
+   * - R38
+     - The beta multiplier with nfet_01v8_lvt as its wide device (R36), tuned by the reviewer
+       for a flat temperature slope, spanned 1.009 to 1.470 uA over the nine points, about 1 %
+       inside the window on each side, with a sigma of 2.6 to 3.7 % at tt.
+     - medium
+     - Not built.
+     - Schematic sketches of the review only.
+   * - R39
+     - A sum of a beta multiplier (PTAT) and a VGS/R core (CTAT) with regular devices, R of
+       0.35 x 14.6 um and 0.69 x 230 um, spanned 1.070 to 1.398 uA over the nine points on the
+       schematic, 7 % inside the window on each side, with a sigma of 1.8 to 3.4 % at tt and
+       samples from 1.041 to 1.451 uA at the extremes. Its costs: the VGS/R core oscillated
+       (IBQ spiking to 10 uA for 200 us after a 1 us ramp at ss -40 C) until 2 pF was put on
+       its drain node, its first start-up latched into a false state, and the reviewer's IBP
+       sinks (16/2 um) moved by 4 % between 0.8 and 1.4 V. It drew 2.96 uA at ff 125 C and
+       started from zero supply at all nine points.
+     - medium
+     - Proposed, not built: it needs its own review, a resistor of many segments and a MOS
+       capacitor of about 240 um2 in the generator, and IBP sinks of 4 um or longer.
+     - ``thera:review:bias_reference_spread``.
+   * - R40
+     - The bias's doc comment gave the window's low end as the point where four times Iq no
+       longer covers 2 uA, which happens only at 0.5 uA.
+     - low
+     - The comment now gives the plan's window and its margin. If the amplifier's real floor is
+       lower than 1.0 uA, the window widens at no cost (R37).
+     - Read, not tested.
 
 Rules for blocks not built yet
 ------------------------------

@@ -38,12 +38,12 @@ impl Output {
 
 /// Sizes of the bias, nm.
 ///
-/// The amplifier's sizing accepts Iq, the current into IBQ, from 1.0 to 1.5 uA: under 1 uA four
-/// times Iq no longer covers an input of 2 uA, and over 1.5 uA the amplifier's supply budget is
-/// spent. The IBQ outputs carry the reference itself, so the reference's window is the same.
-/// The reference of a beta multiplier goes with temperature over R, so it spreads about 1.9 to 1
-/// over the nine points and cannot stay inside a window of 1.5 to 1. The resistor is sized so
-/// that the coldest, slowest point still gives 1 uA.
+/// The amplifier's sizing accepts Iq, the current into IBQ, from 1.0 to 1.5 uA, the plan's window:
+/// at its low end four times Iq covers an input of 2 uA twice over, and at its high end the
+/// amplifier's supply budget still holds. The IBQ outputs carry the reference itself, so the
+/// reference's window is the same. The reference of a beta multiplier goes with temperature over
+/// R, so it spreads about 1.9 to 1 over the nine points and cannot stay inside a window of 1.5
+/// to 1. The resistor is sized so that the coldest, slowest point still gives 1 uA.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bias {
     /// Unit finger of both NMOS mirrors and of the PMOS mirror, long for matching.
