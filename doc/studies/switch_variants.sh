@@ -24,13 +24,14 @@ for variant in feedback mirror; do
     IFS=: read -r bench process temp res <<< "$case"
     deck=tb/switch_$bench.sp
     [ "$variant" = mirror ] && deck=build/tb/switch_${bench}_mirror.sp
+    netlist=$(realpath build/signoff/lbf/netlists/current_switch_$variant.spice)
     for seed in $seeds; do
       run=$root/$variant/$bench-$process$temp/seed-$seed
       mkdir -p "$run"
       printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
       sed -e "s|@PDK_ROOT@|$PDK_ROOT|" -e "s|@CELL@|current_switch_$variant|" -e "s|@BENCH@|$bench|" \
           -e "s|@PROCESS@|$process|g" -e "s|@TEMP@|$temp|g" -e "s|@RES@|$res|g" -e "s|@SEED@|$seed|g" \
-          -e "s|@NETLIST@|$(realpath build/signoff/lbf/netlists/current_switch_$variant.spice)|" \
+          -e "s|@NETLIST@|$netlist|" \
           doc/studies/switch_variants_header.sp > "$run/deck.sp"
       tail -n +2 "$deck" >> "$run/deck.sp"
     done

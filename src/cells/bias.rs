@@ -177,7 +177,8 @@ impl Schematic for Bias {
     }
 }
 
-/// Resistor poly to the ring's tap.
+/// Resistor poly to the ring's tap: poly.9 asks for 0.48 um, and the resistor's implants reach
+/// 0.46 um past its poly.
 const RESISTOR_GAP: i64 = 1000;
 /// Width of the met1 that ties the resistor's lower head to the ring.
 const TIE_WIDTH: i64 = 300;

@@ -20,8 +20,6 @@ const URPM_ENC: i64 = 200;
 const URPM_WIDTH: i64 = 1270;
 const PSDM_ENC: i64 = 110;
 const NPC_ENC: i64 = 95;
-/// Poly of the resistor to other poly or diffusion (poly.9).
-pub const CLEARANCE: i64 = 480;
 /// mcons along a head: the first 0.2 um in from the slot's end, then every 0.8 um.
 const MCON_FIRST: i64 = 200;
 const MCON_PITCH: i64 = 800;
@@ -80,8 +78,6 @@ pub struct ResistorLayout {
     pub shapes: Shapes,
     pub first: Rect,
     pub second: Rect,
-    /// Everything that must keep clear of other devices: the implant.
-    pub extent: Rect,
 }
 
 pub fn draw(resistor: &Resistor) -> Result<ResistorLayout, String> {
@@ -126,7 +122,7 @@ pub fn draw(resistor: &Resistor) -> Result<ResistorLayout, String> {
         }
         heads.push(met1);
     }
-    Ok(ResistorLayout { shapes, first: heads[0], second: heads[1], extent: urpm })
+    Ok(ResistorLayout { shapes, first: heads[0], second: heads[1] })
 }
 
 #[cfg(test)]
