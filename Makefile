@@ -2,6 +2,8 @@
 CARGO ?= cargo
 THERA := build/bin/thera
 CONFIGS := signoff/lbf.toml signoff/gmc.toml
+# the machine's cores less two, the share a sign-off run may take
+JOBS ?= $(shell echo $$(( $$(nproc) > 3 ? $$(nproc) - 2 : 1 )))
 
 .PHONY: all cells test signoff check clean study-load-level study-gain-prediction study-amplifier-offset study-switch-crossing study-switch-variants study-fit-comparison
 
@@ -27,7 +29,7 @@ test:
 
 # Every configuration runs whole; the first failure fails the target, after the others have run.
 signoff: cells
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 check: cells test signoff
 
@@ -44,7 +46,8 @@ study-load-level: cells
 study-gain-prediction: cells
 	@for corner in tt ss ff; do \
 	  mkdir -p build/runs/gain-$$corner; \
-	  sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@CORNER@|$$corner|" doc/studies/gain_over_vc.sp > build/runs/gain-$$corner/deck.sp; \
+	  $(THERA) header $$corner > build/runs/gain-$$corner/header.sp; \
+	  cp doc/studies/gain_over_vc.sp build/runs/gain-$$corner/deck.sp; \
 	done
 	@for corner in tt ss ff; do (cd build/runs/gain-$$corner && ngspice -b deck.sp > deck.out 2>&1) & done; wait
 	@for corner in tt ss ff; do \
@@ -52,11 +55,13 @@ study-gain-prediction: cells
 	  echo "$$corner 27 C predicted:"; $(THERA) predict --corner $$corner --temp 27 --points 11; \
 	done
 
-# untrimmed input-referred offset over 40 mismatch samples (seeds 1 to 40), tt 27 C, schematic
+# untrimmed input-referred offset, gain and nonlinearity over 40 mismatch samples (seeds 1 to 40),
+# tt 27 C, top of VC, schematic
 study-amplifier-offset: cells
 	@for seed in $$(seq 1 40); do \
 	  mkdir -p build/runs/offset/$$seed; \
-	  sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@SEED@|$$seed|" doc/studies/amplifier_offset.sp > build/runs/offset/$$seed/deck.sp; \
+	  $(THERA) header tt --mismatch > build/runs/offset/$$seed/header.sp; \
+	  sed -e "s|@SEED@|$$seed|" doc/studies/amplifier_offset.sp > build/runs/offset/$$seed/deck.sp; \
 	done
 	@seq 1 40 | xargs -P $${JOBS:-4} -I{} sh -c 'cd build/runs/offset/{} && ngspice -b deck.sp > deck.out 2>&1'
 	@for seed in $$(seq 1 40); do grep '^seed ' build/runs/offset/$$seed/deck.out || echo "seed $$seed: no figure"; done

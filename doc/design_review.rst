@@ -19,6 +19,13 @@ given the requirements, the plan and a sketch of a plain-mirror variant, and who
 sketches with diffusion areas. R36 was found while the bias was built, on its extracted layout
 and on schematic sketches, and R37 to R40 by one reviewer who had no part in it, given the plan,
 the sizing's window, the bias as built and R36, and who ran ngspice on schematic sketches.
+R41 to R52 come from the review of the amplifier as built and of the changed plan, recorded in
+the plan's own review, and are entered here with the rows of the repaired amplifier. R53 to
+R60 come from one reviewer who had no part in the repair, given the requirements, the plan and
+a schematic sketch of it (the sizes before R53 and R55), and who ran ngspice on that sketch at
+the corners, with mismatch, from zero supply and with steps and pulses; it did not run the
+real bias, extracted parasitics, MIM capacitors, a VS toggle or the 40-sample offset study.
+R61 was found when the amplifier rows first ran under signoff.
 "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
@@ -40,12 +47,11 @@ Findings
      - high
      - The pair is fed from a rail regulated to a replica pair that carries a fixed 1 to 1.5 uA.
        The pass device keeps at least 0.2 V of headroom at ss -40 C.
-     - ``thera size`` checks the pass device's headroom at nine points (0.232 V at ss -40 C,
-       the least); ``tests/sizing.rs`` runs the tt 27 C point. Iq is the bias input through a
-       1:1 mirror, and the sizing refuses a bias outside 1 to 1.5 uA; the mirror's own error is
-       not modelled. The rail is
-       regulated at its lower end here (see R17). The amplifier rows run on the schematic at nine
-       points.
+     - In the repaired amplifier the lower end is a pass diode under a PMOS whose gate a
+       replica stack sets in a loop of its own, so the resistor carries about 0.83 uA at zero
+       input at every corner (R41, R50); the sizing refuses a bias outside 1 to 1.5 uA. The
+       amplifier rows run on the schematic at nine points; no row reads the resistor's own
+       current.
    * - R2
      - A follower of the current switch conducts backwards when its far terminal sits on the
        wrong side of X. Downward sweeps then flip VS at -17 nA to -3.5 uA, while upward sweeps
@@ -66,10 +72,11 @@ Findings
      - high
      - Matched, interdigitated stacks, and a trim current per amplifier solved by the
        calibration.
-     - 40-sample Monte Carlo in ``doc/studies/gain_prediction.md``: sigma 0.53 uA, worst
-       1.61 uA untrimmed at tt 27 C. The ten mismatch samples of the nonlinearity row run on the
-       schematic. ITRIM is a port of ``current_amplifier``; its trim range is not measured yet,
-       and the breakpoint row is not built.
+     - 40-sample Monte Carlo of the repaired amplifier in ``doc/studies/gain_prediction.md``:
+       sigma 52 nA, worst 153 nA untrimmed at tt 27 C, referred to the input. The row
+       ``amplifier_offset`` holds the zero-input output to 100 nA at nine points; the trim's
+       range is not measured yet (``thera:row:amplifier_trim_range``), and the breakpoint row is
+       not built.
    * - R4
      - With the gain spread of 8 to 1, one VC range needs about 180 uA per output pair.
      - high
@@ -77,8 +84,8 @@ Findings
        2 x 15 uA in the budget. The output pair is current-limited beyond +/-1 uA.
      - The gain rows on the schematic of ``current_amplifier`` at nine points (met), the fault
        ``output_pair_w_halved`` (caught by ``gain_max``), and the project row
-       ``amplifier_supply_current`` (missed, see R18). The current limit is not built
-       (``thera:row:amplifier_current_limit``).
+       ``amplifier_supply_current`` (met on the schematic, see R18). The plan dropped the
+       current limit (R48); the waste beyond +/-1 uA is bounded in S1 and S2 (not built).
    * - R5
      - With the follower gates tied to a fixed bias, DC sweeps still flip VS within picoamps, so
        a DC-only bench cannot see the feedback.
@@ -109,7 +116,7 @@ Findings
      - medium
      - The supply bench sweeps IIN with IKNOT at both ends of its range.
      - Not built yet (the LBF supply row). The amplifier's own supply bench holds its input at
-       zero; no amplifier bench drives 2 uA yet (``thera:row:amplifier_current_limit``).
+       zero for its row, and prints the largest supply over a +/-2 uA sweep beside it.
    * - R9
      - A seed set in the control section does not hold a mismatch sample across ``reset``.
      - medium
@@ -207,19 +214,22 @@ Findings
        apart around one level, and a weak-inversion output pair turns them into a current, a
        translinear chain. VC steers a tail into the output pair's replica. The sign switches
        sit at the output pair's gates, because NMOS switches in the drains barely conduct at
-       -40 C. This departs from the plan and stands as ``thera:review:amplifier_architecture``.
-     - ``thera size`` (headroom 0.232 V at ss -40 C); the amplifier rows on the schematic.
+       -40 C. The plan took this loop up after the review of R41 to R52.
+     - The repaired amplifier (R41 to R46) keeps the translinear loop but replaces the
+       regulated rail by a pass diode under a lower device on a replica-set gate, and the
+       steering by a resistor converter (R51); its review is R53 to R60. The amplifier rows on
+       the schematic.
    * - R18
      - In weak inversion the output pair's gain is about its current over Iq, so a top gain of
        8 or more with Iq of 1 uA needs 2 x 9 to 10 uA in the pair against the plan's 15 uA, and
        the amplifier draws 29.9 to 52.0 uA against 24 uA. With both amplifiers the LBF cannot
        stay inside 80 uA (reviewer: 91 uA at best with the plan's other items).
      - high
-     - Open. Iq of 0.75 uA or less would hold the budget but breaks R1's window; the budget and
-       R1 must be redone together.
-     - The row ``amplifier_supply_current`` (missed); ``thera size`` reports the pair's current
-       against its budget. Listed as ``lbf:spec:amplifier_supply_current*`` and
-       ``thera:budget:amplifier_output_pair``.
+     - Closed by R44 and R50: the pair runs at 1/16 of the output current and the budget was
+       redone. The amplifier draws 16.4 to 21.5 uA at the top of VC at nine points, most at ff 125 C
+       (signoff run of the schematic, 24 December 2026).
+     - ``amplifier_supply_current`` (met on the schematic); ``thera size`` checks the model's
+       supply against 24 uA and its idle supply against 6 uA at nine points.
    * - R19
      - The flipped-follower loop that holds VF rings at 14 to 21 MHz at the top of VC (tt 27,
        ss -40 and ff 125 C, from the DC point with no input), swinging the output from -5.8 to
@@ -236,24 +246,27 @@ Findings
        zero input moves by 1.5 to 4 uA, and gain_max falls to 7.68 at ff -40 C with OUT at
        1.07 V. With OUT at VDD the output mirror fails.
      - high
-     - Open. VF must sit below about 0.3 V, or the output pair be cascoded, and the benches
-       must hold OUT at 0.5 and 1.07 V as well as at 0.9 V.
-     - Not built yet: ``thera:row:amplifier_output_compliance``.
+     - Closed by R42 and R44: OUT sits on cascoded mirrors, off VF. The output moves at most
+       0.30 % (ff -40 C) of its span from OUT = 0.5 to 1.3 V at the top of VC.
+     - ``amplifier_compliance`` at nine points (met on the schematic).
    * - R21
      - Nonlinearity misses 2 % at 8 of 9 points without mismatch (worst 3.70 %) and reaches
        6.86 % with mismatch (tt -40 C, sample 9, CI sign-off run). The reviewer suspects drain-induced barrier
        lowering in the short copy devices MCU and MCC and in the short output mirror, which
        see other drain voltages than the devices they copy; this was not isolated.
      - high
-     - Open.
-     - The row ``nonlinearity`` on the schematic (missed), listed as ``lbf:spec:nonlinearity*``.
+     - Closed by R41, R42 and R53: 0.50 % at nine points (ss -40 C) and 1.33 % with ten samples
+       (tt -40 C sample 7) on the schematic (signoff run of the schematic, 24 December 2026).
+     - ``nonlinearity`` (met on the schematic); ``lbf:spec:nonlinearity*`` stands for the
+       missing layout.
    * - R22
      - Mismatch spreads the top gain from 3.0 to 19.9 over 40 samples at tt 27 C (9 under 8)
        because the output pair and its replica run in weak inversion. The reviewer's estimate
        puts most of it in the 1/0.15 um level shifters.
      - high
-     - Open. Larger shifters and replica; the gain rows should also sample mismatch.
-     - ``make study-amplifier-offset``; listed as ``thera:row:amplifier_gain_mismatch``.
+     - Closed by R45 and R57: over 40 samples at tt 27 C the top gain runs 11.40 to 13.95
+       (sigma 0.59, ``make study-amplifier-offset``).
+     - ``amplifier_gain_max_mismatch`` (ten samples, least 11.27 at tt -40 C sample 2).
    * - R23
      - ITRIM can only pull the offset one way without spoiling linearity: pulling more than
        about 0.5 uA out of it (1.0 uA at ff 125 C) raises nonlinearity to 6 to 10 %, and 5 of 20
@@ -275,8 +288,10 @@ Findings
        at ff -40 C, on the schematic with ideal bias. The output is not current-limited: at 2 uA
        it reaches 33.6 uA.
      - low
-     - Open.
-     - The gain rows on the schematic; ``thera:row:amplifier_current_limit``.
+     - Closed for the gains: gain_min is at most 0.141 (ff 125 C) and gain_max at least 10.83
+       (ss 125 C) at nine points on the schematic. The output is still not limited (R48 no longer asks for it); at 2 uA it
+       reaches about 22 to 29 uA.
+     - The gain rows on the schematic; the LBF supply row for the waste (R60).
 
    * - R26
      - A plain diode-connected NMOS mirror routes +0.1 uA with an error of 4 to 5 % when OUTP
@@ -438,6 +453,188 @@ Findings
      - The comment now gives the plan's window and its margin. If the amplifier's real floor is
        lower than 1.0 uA, the window widens at no cost (R37).
      - Read, not tested.
+
+   * - R41
+     - The copy of the upper diode (24/0.15 um) ran at 0.34 V against the diode's 0.21 V and
+       carried 0.88 to 1.52 times its current, which held most of the nonlinearity at the top of
+       VC and put up to 12 uA on the output at zero input at ff 125 C.
+     - high
+     - Built. The copy MCU (twelve units of 13/0.25 um, as the diode MRU) has its drain held at
+       IN by a two-stage amplifier driving a PMOS follower. The pass device is an NMOS diode, so
+       all three log devices (pass, root, reference) sit at their own gate voltage, and the
+       lower PMOS of the resistor runs on a gate that a replica stack sets in a loop of its own.
+       No copy, copied device or mirror is shorter than 0.2 um (a unit test over the device
+       list).
+     - ``nonlinearity`` on the schematic: 0.50 % at nine points, 1.33 % with ten samples; the own row
+       ``amplifier_offset`` (zero-input output referred to the input, at most 2.28 nA at nine points).
+   * - R42
+     - The uncascoded 32/0.18 um output mirror ran its ratio from 1.39 to 2.29 with current
+       and corner.
+     - high
+     - Built. Wide-swing cascoded unit mirrors (PMOS 24/0.5 um under 8/0.5 um cascodes, NMOS
+       8/2 um under 8/0.5 um), their cascode gates from long narrow diodes fed 0.1 uA.
+     - ``nonlinearity``; ``amplifier_compliance`` (OUT from 0.5 to 1.3 V, at most 0.30 % at nine points).
+   * - R43
+     - Ratios drawn as unequal widths were off by up to 29 % (narrow-width effect).
+     - medium
+     - Built. Every ratio is a count of one unit; the sketch of this repair saw a 1:16 mirror of
+       one wide device copy 15.2 instead of 16 before it was redrawn from units.
+     - Unit tests ``every_ratio_is_a_count_of_one_unit``,
+       ``a_ratio_drawn_as_a_wider_device_is_refused`` and
+       ``a_copy_of_a_diode_with_another_unit_is_refused`` in ``src/cells/current_amplifier.rs``.
+   * - R44
+     - The output pair carried the whole output current (12 to 25 uA a device), the amplifier
+       drew 27.6 to 51.2 uA, and OUT sat on VF.
+     - high
+     - Built. The pair (four core units a side) runs at 1/16 of the output current behind
+       cascodes, and 1:16 cascoded unit mirrors scale it up, so OUT is off VF. The enable turns
+       the pair's cascodes and the output mirrors off and leaves the bias branches on.
+     - ``amplifier_supply_current`` (at most 21.5 uA at the top of VC), ``amplifier_idle_supply_current``
+       (at most 4.99 uA), ``amplifier_compliance``; the LBF supply row is not built.
+   * - R45
+     - Mismatch in the loop moved the top gain from 4.2 to 13.5 over ten samples, and unequal
+       branch gains gave up to 4.71 % nonlinearity.
+     - high
+     - Built. Shifters of eight 6/1 um units, core and pair units of 10/2 um, each shifter fed
+       from a 4/4 um unit, and the mirrors' input units sized for the side-to-side match (R53).
+     - ``amplifier_gain_max_mismatch`` (ten samples at -40, 27 and 125 C, least 11.27);
+       ``make study-amplifier-offset`` (40 samples at tt 27 C: top gain 11.40 to 13.95, sigma
+       0.59); ``nonlinearity`` with ten samples.
+   * - R46
+     - The top gain rose with temperature (1.32 to 1 over nine points) because the pair's source
+       sat at VF with its bulk at VSS and the shifters' gain was 0.86 to 0.92.
+     - medium
+     - Built. The shifters are NMOS diodes with their bulk on their source, fed a constant
+       current, so they pass the log voltage at unit gain; the pair and its replica have their
+       bulk on VF (isolated p-well); all loop devices run in weak inversion. The pair and the
+       replica sit behind cascodes with one gate, so both see the same drain voltage; without
+       them the top gain moved 13 % from -40 to 125 C in a sketch.
+     - ``gain_max`` at nine points (10.83 to 14.65, weakest at ss, where the resistor is high); the
+       prediction study.
+   * - R47
+     - The switch terminals sit at the amplifier input's level, up to 1.6 V, not at 0.5 to
+       0.9 V.
+     - medium
+     - Belongs to the LBF step.
+     - Not built yet: ``thera:row:switch_route_high_level``. The repaired amplifier's IN sits at
+       0.90 V (ss -40 C) to 1.34 V (ff 125 C) at zero input.
+   * - R48
+     - An output limit at 12 uA clipped the amplifier inside its linear range.
+     - high
+     - The amplifier has no limit: at +/-2 uA its output reaches about +/-22 to +/-29 uA
+       (``amplifier_supply`` prints it), and the waste is to be bounded in S1 and S2.
+     - ``nonlinearity`` over +/-1 uA at gains up to 14.6; the LBF part is not built yet
+       (``thera:cell:lbf``).
+   * - R49
+     - One VS pin could not both set the sign and turn the idle amplifier down.
+     - high
+     - Built. An enable pin EN beside VS; every amplifier bench runs with EN high at both VS
+       signs, and the idle supply with EN low.
+     - ``amplifier_idle_supply_current``; the LBF sweeps are not built yet.
+   * - R50
+     - The amplifier lines of the budget did not hold as written.
+     - medium
+     - Built. The loop's quiescent current is one reference unit (IBQ and one 0.1 uA feed over
+       four units) times the resistor's twelve units over the replica stack's four, about
+       0.83 uA, and the top gain's spread over the
+       corners is the resistor's alone (R46, R51).
+     - ``amplifier_supply_current`` and ``amplifier_idle_supply_current`` at nine points on
+       ideal bias; on the extracted bias not yet (``thera:row:amplifier_on_bias``).
+   * - R51
+     - The steering pair made the gain an S-curve in VC that moved with the corner.
+     - medium
+     - Built as an amplifier that forces VC on the source of a follower over two res_xhigh_po
+       (R_d 123 um, R_b 26 um), R_b fed 0.1 uA from IBP, so I_R = (VC - R_b I_b) / (R_d + R_b)
+       above about 20 mV, and a floor of 1/32 of 0.1 uA below. This is a voltage-to-current
+       converter referred to the bias's voltage R_b I_b rather than the plan's degenerated
+       steering pair. The VC range is 0 to 0.5 V at every corner.
+     - The prediction study (``doc/studies/gain_prediction.md``: the straight line within
+       2.7 %, 2.1 % and 3.5 % of the predicted top gain at every VC point at tt, ss and ff,
+       27 C); ``gain_min`` (at most 0.141).
+   * - R52
+     - The review sketch that held the rows took 7,690 um2 of gate area.
+     - high
+     - About 2,650 um2 of gate area (``thera size``), with the MIM capacitors (800 um2 of plate,
+       which can sit over the devices) and 400 um of resistor beside it.
+     - The drawn area against the 5,000 um2 line when the amplifier is drawn
+       (``thera:cell:current_amplifier``).
+
+   * - R53
+     - With mismatch, the two sides' branch gains differed (sample 5 at tt -40 C: pair currents
+       0.80 to 1, shifter feeds 106.1 and 90.9 nA, a 2.87 uA zero-input output), so nonlinearity
+       reached 2.18 % (tt -40 C) and 2.27 % (ss -40 C); the side-to-side shift had a sigma of
+       2.72 mV against R45's 1 mV.
+     - high
+     - The IBP unit grew from 2/2 to 4/4 um, the PMOS mirror unit to 24/0.5 um, the shifters to
+       eight units and the upper diode and its copy to twelve. Thirty samples at tt -40 C of
+       the sketch then read at most 1.64 % and a mean of 0.85 %.
+     - ``nonlinearity`` with ten samples (at most 1.33 %).
+   * - R54
+     - At the bottom of VC the output settles to 1 % in 38 to 74 us after a step at ss -40 C
+       and ff 125 C, and the enable wakes it in 201 to 407 us there (5.2 us at the top of VC at
+       ss -40 C), because only the pair's few nanoamperes charge the mirror gates.
+     - high
+     - Open. A standing current in each mirror input that cancels at OUT, and the disabled
+       mirror nodes held near their working level.
+     - Not built yet: ``thera:row:amplifier_stability``.
+   * - R55
+     - At ff 125 C the loaded pair device kept 85 mV at +/-1 uA against about 137 mV for weak
+       inversion, and the output at +/-2 uA ran 6 to 8 % off the +/-1 uA line.
+     - medium
+     - The resistor that lifts the cascode gate grew from 150 to 250 um, which leaves the pair
+       137 to 178 mV and its cascode at least 117 mV at ss -40 C (sketch, four points).
+     - ``nonlinearity``; the +/-2 uA outputs that ``amplifier_supply`` prints.
+   * - R56
+     - ngspice 45 gives the body of res_xhigh_po no temperature coefficient (907.0 kOhm at -40,
+       27 and 125 C), while the model card carries -2.47e-3/K. With that coefficient and an
+       ideal IBQ the top gain would run from 9.10 (ss -40 C) to 17.98 (ff 125 C); at IBQ of
+       1.4 uA it falls to 7.95 at ss -40 C.
+     - medium
+     - Open. The gain holds only with a bias current that goes as a voltage over the same kind
+       of resistor, as the plan's bias does.
+     - Not built yet: ``thera:review:resistor_temperature`` and ``thera:row:amplifier_on_bias``.
+   * - R57
+     - The top gain spread 11.20 to 15.27 over ten samples at tt -40 C (16.46 at ff 125 C), most
+       of it from the replica's shifter feed and the 8 um2 converter mirror.
+     - medium
+     - The larger IBP unit of R53 also builds the converter mirror.
+     - ``amplifier_gain_max_mismatch``; 40 samples at tt 27 C: sigma 0.59, 11.40 to 13.95.
+   * - R58
+     - The flipped-follower loop on VF rings at about 3.3 MHz with a damping ratio near 0.2
+       after a current pulse into VF.
+     - medium
+     - Open. A resistor in series with the 0.5 pF on N was tried at 200 kOhm and made the cold
+       corner worse; more follower current is the other way.
+     - Not built yet: ``thera:row:amplifier_stability``.
+   * - R59
+     - At ss -40 C and -2 uA the copy amplifier's output CG sits at 8 mV, its sink at 8 mV; at
+       ff 125 C and +2 uA it sits 128 mV under VDD. The copy still holds CU within 0.64 mV of
+       IN.
+     - low
+     - Open; only outside the +/-1 uA range.
+     - Read from the reviewer's runs; no row.
+   * - R60
+     - At +/-2 uA the amplifier draws 41.9 uA (ff -40 C), 25.8 uA more than at zero input,
+       against a signal line of 16 uA for the whole cell.
+     - medium
+     - Belongs to the LBF step: S1 and S2 bound the discard, and the LBF supply row counts it.
+     - Not built yet: ``lbf:spec:supply_current*``.
+   * - R61
+     - Under signoff, ngspice runs with ``ngbehavior=hsa``, and in that mode a dc sweep solves
+       every point from a cold start. This amplifier's cold operating point needs gmin stepping,
+       so each sweep point took some 0.6 s: one linearity run at tt -40 C with mismatch took
+       13 minutes against 27 s outside signoff, which put the amplifier rows alone past the
+       hour of CI.
+     - medium
+     - Each amplifier bench holds one digital buffer joined to no node of the circuit; with an
+       event-driven instance present, ngspice-45 starts each sweep point from the last one and
+       falls back to the full ladder only when that fails. The two sweeps at the top of VC at
+       tt -40 C without mismatch took 126 s without it and 3 s with it, under the same
+       ``.spiceinit``, and agreed within 5.4 pA on a 12 uA output. A cold operating point that
+       converges without gmin stepping is the other way and is not tried yet.
+     - The amplifier rows' run time in the CI log; the comparison was run once by hand and is
+       not a test.
+
 
 Rules for blocks not built yet
 ------------------------------

@@ -51,6 +51,14 @@ enum Command {
         #[arg(long, default_value = "build/runs/size")]
         folder: PathBuf,
     },
+    /// Print the model lines of a corner, with the resistors and capacitors that go with it
+    Header {
+        /// Process corner (tt, ss, ff, sf, fs)
+        corner: String,
+        /// Turn device mismatch on
+        #[arg(long)]
+        mismatch: bool,
+    },
     /// Read a bench's run folder and print its figures as `name = value`
     Measure {
         #[command(subcommand)]
@@ -193,8 +201,13 @@ enum Measurement {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
-    /// Gain and nonlinearity of the current amplifier from its amp_*.txt sweeps
+    /// Gain, nonlinearity and offset of the current amplifier from its amp_*.txt sweeps
     Amplifier {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
+    /// Change of the amplifier's output over its OUT sweeps comp_*.txt, as a share of its span
+    Compliance {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
@@ -289,6 +302,8 @@ fn measure_amplifier(folder: &Path) -> Result<(), String> {
         ("gain_bottom_vs_high", r.gain_bottom_vs_high),
         ("gain_bottom_vs_low", r.gain_bottom_vs_low),
         ("nonlinearity_worst_vc", r.nonlinearity_worst_vc),
+        ("offset_output_ua", r.offset_output * 1e6),
+        ("offset_input_na", r.offset_input * 1e9),
     ];
     for (name, value) in figures {
         println!("{name} = {value:.6}");
@@ -296,16 +311,24 @@ fn measure_amplifier(folder: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn models() -> Result<PathBuf, String> {
+fn measure_compliance(folder: &Path) -> Result<(), String> {
+    let r = thera::spice::compliance::measure(folder)?;
+    println!("compliance_pct = {:.6}", r.compliance_pct);
+    println!("compliance_worst_iin_ua = {:.6}", r.worst_input * 1e6);
+    println!("compliance_span_ua = {:.6}", r.span * 1e6);
+    Ok(())
+}
+
+fn pdk_root() -> Result<PathBuf, String> {
     let folder = kit_folder("sky130A")?;
-    Ok(pdk::model_library(folder.parent().unwrap_or(Path::new(".")), "sky130A"))
+    Ok(folder.parent().unwrap_or(Path::new(".")).to_path_buf())
 }
 
 fn predict(corner: &str, temp: f64, points: usize, folder: &Path) -> Result<(), String> {
     let cell = cells::CurrentAmplifier::new();
     let inputs = sizing::Inputs::standard();
     let run = folder.join(format!("{corner}_{temp}"));
-    let extracted = sizing::extract(&run, &models()?, corner, temp, &cell, &inputs)?;
+    let extracted = sizing::extract(&run, &pdk_root()?, corner, temp, &cell)?;
     println!("# {corner} {temp} C: predicted gain by equation (5)");
     println!("{:>8} {:>10}", "vc_v", "gain");
     for (vc, gain) in sizing::predict(&cell, &inputs, &extracted, points)? {
@@ -318,7 +341,7 @@ fn predict(corner: &str, temp: f64, points: usize, folder: &Path) -> Result<(), 
 fn size(folder: &Path) -> Result<(), String> {
     let cell = cells::CurrentAmplifier::new();
     let inputs = sizing::Inputs::standard();
-    let models = models()?;
+    let root = pdk_root()?;
     let points: Vec<(&str, f64)> = ["tt", "ss", "ff"]
         .iter()
         .flat_map(|c| [-40.0, 27.0, 125.0].map(|t| (*c, t)))
@@ -328,10 +351,10 @@ fn size(folder: &Path) -> Result<(), String> {
         let handles: Vec<_> = chunk
             .iter()
             .map(|&(corner, temp)| {
-                let (cell, inputs, models) = (cell.clone(), inputs.clone(), models.clone());
+                let (cell, inputs, root) = (cell.clone(), inputs.clone(), root.clone());
                 let run = folder.join(format!("{corner}_{temp}"));
                 std::thread::spawn(move || {
-                    let extracted = sizing::extract(&run, &models, corner, temp, &cell, &inputs)?;
+                    let extracted = sizing::extract(&run, &root, corner, temp, &cell)?;
                     sizing::check(&cell, &inputs, &extracted, corner, temp)
                 })
             })
@@ -341,22 +364,21 @@ fn size(folder: &Path) -> Result<(), String> {
         }
     }
     println!(
-        "{:<4} {:>5} {:>8} {:>9} {:>8} {:>9} {:>9} {:>8} {:>10}",
-        "", "temp", "iq_ua", "headroom", "r_kohm", "swing_mv", "top_gain", "bottom", "pair_ua"
+        "{:<4} {:>5} {:>9} {:>9} {:>8} {:>8} {:>10} {:>8}",
+        "", "temp", "r_kohm", "top_gain", "bottom", "pair_ua", "supply_ua", "idle_ua"
     );
     let mut failed = false;
     for r in &reports {
         println!(
-            "{:<4} {:>5} {:>8.3} {:>9.3} {:>8.1} {:>9.1} {:>9.2} {:>8.3} {:>10.1}",
+            "{:<4} {:>5} {:>9.1} {:>9.2} {:>8.3} {:>8.3} {:>10.2} {:>8.2}",
             r.corner,
             r.temp,
-            r.quiescent * 1e6,
-            r.headroom,
-            r.resistance / 1e3,
-            r.swing * 1e3,
+            r.converter_ohm / 1e3,
             r.top_gain,
             r.bottom_gain,
-            r.output_pair_current * 1e6
+            r.pair * 1e6,
+            r.supply * 1e6,
+            r.idle * 1e6
         );
         for failure in &r.failures {
             println!("     fail: {failure}");
@@ -364,12 +386,13 @@ fn size(folder: &Path) -> Result<(), String> {
         }
     }
     match sizing::check_top_gain(&reports) {
-        Ok(weakest) => println!("top gain at the weakest point: {weakest:.2}"),
+        Ok(weakest) => println!("top gain at the weakest point: {weakest:.2} (aim {})", sizing::TOP_GAIN_AIM),
         Err(e) => {
             println!("fail: {e}");
             failed = true;
         }
     }
+    println!("gate area: {:.0} um2", cell.gate_area_um2());
     if failed {
         return Err("the sizing misses a budget or a limit, listed above".into());
     }
@@ -428,12 +451,18 @@ fn main() -> ExitCode {
         Command::Build { cells, out, kit } => build(cells, out, kit),
         Command::Predict { corner, temp, points, folder } => predict(corner, *temp, *points, folder),
         Command::Size { folder } => size(folder),
+        Command::Header { corner, mismatch } => pdk_root()
+            .and_then(|root| pdk::corner_header(&root, "sky130A", corner, *mismatch))
+            .map(|text| print!("{text}")),
         Command::Measure {
             what: Measurement::Sign { folder, cases },
         } => run_folder(folder).and_then(|f| measure_sign(&f, cases)),
         Command::Measure {
             what: Measurement::Amplifier { folder },
         } => run_folder(folder).and_then(|f| measure_amplifier(&f)),
+        Command::Measure {
+            what: Measurement::Compliance { folder },
+        } => run_folder(folder).and_then(|f| measure_compliance(&f)),
         Command::Measure {
             what: Measurement::Route { folder, level },
         } => run_folder(folder).and_then(|f| measure_route(&f, *level)),

@@ -149,3 +149,56 @@ pub const CORNERS: &[&str] = &["tt", "ss", "ff", "sf", "fs"];
 pub fn model_library(pdk_root: &std::path::Path, kit: &str) -> std::path::PathBuf {
     pdk_root.join(kit).join("libs.tech/combined/sky130.lib.spice")
 }
+
+/// Resistor and capacitor corner that the specification pairs with a process corner: ss with
+/// high, ff with low, every other corner typical.
+pub fn passive_corner(process: &str) -> &'static str {
+    match process {
+        "ss" => "high",
+        "ff" => "low",
+        _ => "nom",
+    }
+}
+
+/// Model lines of one corner from the kit's continuous models, the process corner's devices with
+/// the resistors and capacitors of its paired passive corner, and device mismatch if asked. The combined library's own `.lib`
+/// sections keep the passives typical, so the resistor spread would be lost through them.
+pub fn corner_header(pdk_root: &std::path::Path, kit: &str, process: &str, mismatch: bool) -> Result<String, String> {
+    if !CORNERS.contains(&process) {
+        return Err(format!("unknown corner '{process}'; the corners are {}", CORNERS.join(", ")));
+    }
+    let root = pdk_root.join(kit).join("libs.tech/combined");
+    let passive = passive_corner(process);
+    let rescap = match passive {
+        "high" => "res_high__cap_high",
+        "low" => "res_low__cap_low",
+        _ => "res_typical__cap_typical",
+    };
+    let mut text = format!(
+        ".param MC_MM_SWITCH={}\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n",
+        u8::from(mismatch)
+    );
+    let files = [
+        format!("continuous/parameters_fet_{process}.spice"),
+        format!("continuous/parameters_res_{passive}.spice"),
+        format!("continuous/parameters_cap_{passive}.spice"),
+        "continuous/models_global.spice".into(),
+        "continuous/models_fet.spice".into(),
+        "continuous/models_bjt.spice".into(),
+        "continuous/models_diodes.spice".into(),
+        "continuous/models_resistors.spice".into(),
+        "continuous/models_capacitors.spice".into(),
+        format!("corners/{process}.spice"),
+        format!("corners/{process}/specialized_cells.spice"),
+        format!("rescap/{rescap}.spice"),
+        format!("rescap/{rescap}__lin.spice"),
+    ];
+    for file in files {
+        let path = root.join(&file);
+        if !path.is_file() {
+            return Err(format!("no model file {}", path.display()));
+        }
+        text.push_str(&format!(".include \"{}\"\n", path.display()));
+    }
+    Ok(text)
+}

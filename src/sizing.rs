@@ -1,214 +1,121 @@
-//! Square-law model of the current amplifier: parameters extracted from single-device runs,
-//! equations (5) and (6) of "Current-Mode Piecewise-Linear Function Generators" in their
-//! single-rail forms, the choice of the sizes they set, and the checks on the result.
-//!
-//! Every device is characterised at the current it carries in the cell, so the square law is
-//! a local fit: beta and VT reproduce the device's current and transconductance there even where
-//! it runs in weak inversion.
+//! Equation (5) of "Current-Mode Piecewise-Linear Function Generators" in its single-rail,
+//! weak-inversion form, A = N (W_O / W_R) (I_R / I_ref), and the amplifier's current budget from
+//! the same branch currents. The only device figures it needs are the two converter resistors,
+//! which a single-resistor ngspice run measures at the corner.
 
 use std::path::Path;
 
-use crate::cells::CurrentAmplifier;
-use crate::devices::{Mos, um};
+use crate::cells::{CurrentAmplifier, Schematic};
+use crate::cells::current_amplifier::VC_RANGE;
 use crate::pdk;
 use crate::spice::{Figures, Ngspice};
 
-/// Supply of every corner, V.
-pub const VDD: f64 = 1.8;
 /// Full-scale input of the linear range, A.
 pub const FULL_SCALE: f64 = 1e-6;
-/// Window of the resistor's quiescent current, A.
+/// Window of the current into IBQ that the amplifier is built for, A.
 pub const IQ_WINDOW: (f64, f64) = (1.0e-6, 1.5e-6);
-/// Least voltage left across the lower-rail pass device, V.
-pub const HEADROOM: f64 = 0.2;
-/// Window of the top gain at the weakest point: at least the specification's 8, and under 16 so
-/// that a halved output pair falls below 8.
+/// Top gain at the weakest point: at least the specification's 8, and under 16 so that a halved
+/// output pair falls below 8. We aim for 10.
 pub const TOP_GAIN_WINDOW: (f64, f64) = (8.0, 16.0);
-/// Slope factor assumed where the output pair runs in weak inversion.
-pub const SLOPE_FACTOR: f64 = 1.3;
-/// Swing of the output pair in thermal voltages times the slope factor that keeps a pair in weak
-/// inversion within 2 % of a line: sinh(x) deviates from its least-squares line by x^2/30 of the
-/// span, so x = 0.77.
-pub const WEAK_INVERSION_SWING: f64 = 0.77;
-
-/// Square-law parameters of one device at one current: I = beta/2 (VGS - VT)^2, magnitudes.
-#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
-pub struct SquareLaw {
-    /// A/V^2
-    pub beta: f64,
-    /// V
-    pub vt: f64,
-}
-
-impl SquareLaw {
-    /// Fit through two points (current, gate-source voltage) near the operating current.
-    pub fn fit(low: (f64, f64), high: (f64, f64)) -> Result<SquareLaw, String> {
-        let ((i1, v1), (i2, v2)) = (low, high);
-        if !(i1 > 0.0 && i2 > i1 && v2 > v1) {
-            return Err(format!(
-                "a square-law fit needs two rising points, got {i1:e} A at {v1} V and {i2:e} A at {v2} V"
-            ));
-        }
-        let slope = (i2.sqrt() - i1.sqrt()) / (v2 - v1);
-        let beta = 2.0 * slope * slope;
-        let vt = v1 - (2.0 * i1 / beta).sqrt();
-        Ok(SquareLaw { beta, vt })
-    }
-
-    /// Overdrive at a current.
-    pub fn overdrive(&self, current: f64) -> f64 {
-        (2.0 * current / self.beta).sqrt()
-    }
-
-    pub fn vgs(&self, current: f64) -> f64 {
-        self.vt + self.overdrive(current)
-    }
-}
-
-/// The grounded resistor by equation (6) in its single-rail form: two diodes of beta and VT
-/// across a rail of `rail` volts.
-#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
-pub struct Resistor {
-    /// Ohm
-    pub resistance: f64,
-    /// Quiescent current of each diode, A.
-    pub quiescent: f64,
-    /// Largest input that keeps both diodes on, A: four times the quiescent current.
-    pub linear_limit: f64,
-}
-
-pub fn resistor(device: SquareLaw, rail: f64) -> Result<Resistor, String> {
-    let drive = rail - 2.0 * device.vt;
-    if drive <= 0.0 {
-        return Err(format!(
-            "a rail of {rail:.3} V does not turn on two diodes of VT {:.3} V",
-            device.vt
-        ));
-    }
-    let quiescent = device.beta / 2.0 * (rail / 2.0 - device.vt).powi(2);
-    Ok(Resistor {
-        resistance: 1.0 / (device.beta * drive),
-        quiescent,
-        linear_limit: 4.0 * quiescent,
-    })
-}
-
-/// Rail that gives the resistor a quiescent current, the inverse of equation (6).
-pub fn rail_for(device: SquareLaw, quiescent: f64) -> f64 {
-    2.0 * device.vgs(quiescent)
-}
-
-/// Equation (5) in its single-rail form. The resistor turns the input into a node swing, each
-/// root device takes sqrt(beta_res / beta_root) of it, and the output pair at overdrive
-/// `overdrive` turns the swing on its two gates into a current:
-/// A = 2 (beta_out / beta_res) sqrt(beta_res / beta_root) overdrive / (rail - 2 VTp).
-pub fn gain(output: SquareLaw, resistor_device: SquareLaw, root: SquareLaw, overdrive: f64, rail: f64) -> f64 {
-    2.0 * (output.beta / resistor_device.beta) * (resistor_device.beta / root.beta).sqrt() * overdrive
-        / (rail - 2.0 * resistor_device.vt)
-}
-
-/// Share of a differential pair's tail that reaches the side whose gate is `delta` volts above
-/// the other's, square law, clipped at both ends.
-pub fn steered(tail: f64, pair: SquareLaw, delta: f64) -> f64 {
-    let reach = (2.0 * tail / pair.beta).sqrt();
-    if delta >= reach {
-        return tail;
-    }
-    if delta <= -reach {
-        return 0.0;
-    }
-    tail / 2.0 + pair.beta / 4.0 * delta * (4.0 * tail / pair.beta - delta * delta).sqrt()
-}
+pub const TOP_GAIN_AIM: f64 = 10.0;
+/// The plan's budgets for one active amplifier at the top of VC and for an idle one, A.
+pub const SUPPLY_BUDGET: f64 = 24e-6;
+pub const IDLE_BUDGET: f64 = 6e-6;
+/// Test current of the resistor run, A.
+const TEST_CURRENT: f64 = 1e-6;
 
 /// Bias currents and the VC range, the sizing's inputs.
 #[derive(Clone, Debug, PartialEq, serde::Serialize)]
 pub struct Inputs {
-    /// Current into IBQ, which sets Iq, A.
-    pub bias: f64,
-    /// Tail current that VC steers, A.
-    pub tail: f64,
+    /// Current into IBQ, A.
+    pub iq: f64,
+    /// Current sunk from IBP, A.
+    pub ip: f64,
     /// Bottom and top of the VC range, V.
     pub vc_range: (f64, f64),
-    /// Output pair budget at the top of VC, both devices, A.
-    pub output_pair_budget: f64,
 }
 
 impl Inputs {
-    /// The bias and range that the cell is built for. The output pair budget is the plan's.
+    /// The bias the benches give (IBQ 1 uA, IBP 0.5 uA) and the stated VC range.
     pub fn standard() -> Inputs {
-        Inputs {
-            bias: 1e-6,
-            tail: 1e-6,
-            vc_range: (0.2, 1.2),
-            output_pair_budget: 15e-6,
-        }
+        Inputs { iq: 1e-6, ip: 0.5e-6, vc_range: VC_RANGE }
     }
 
     pub fn check(&self) -> Result<(), String> {
-        if !(self.bias >= IQ_WINDOW.0 && self.bias <= IQ_WINDOW.1) {
+        if !(self.iq >= IQ_WINDOW.0 && self.iq <= IQ_WINDOW.1) {
             return Err(format!(
-                "a bias of {:.3} uA gives Iq outside the window of {} to {} uA",
-                self.bias * 1e6,
+                "a bias of {:.3} uA into IBQ is outside the window of {} to {} uA",
+                self.iq * 1e6,
                 IQ_WINDOW.0 * 1e6,
                 IQ_WINDOW.1 * 1e6
             ));
         }
-        if !(self.tail > 0.0) {
-            return Err(format!("the steered tail must be positive, got {:e} A", self.tail));
+        if !(self.ip > 0.0) {
+            return Err(format!("the IBP current must be positive, got {:e} A", self.ip));
         }
         let (bottom, top) = self.vc_range;
-        if !(0.0 <= bottom && bottom < top && top <= VDD) {
-            return Err(format!("the VC range {bottom} V to {top} V must rise inside 0 to {VDD} V"));
-        }
-        if !(self.output_pair_budget > 0.0) {
-            return Err("the output pair budget must be positive".into());
+        if !(0.0 <= bottom && bottom < top && top <= 1.8) {
+            return Err(format!("the VC range {bottom} V to {top} V must rise inside 0 to 1.8 V"));
         }
         Ok(())
     }
 }
 
-/// Parameters of the cell's devices at one corner, each at its own current.
+/// What the corner gives the sizing: the converter's two resistors, ohm.
 #[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
 pub struct Extracted {
-    /// Resistor diode at Iq, its own well on its source.
-    pub resistor: SquareLaw,
-    /// Pass and root devices at Iq.
-    pub root: SquareLaw,
-    /// Output device at its quiescent current at the top of VC.
-    pub output: SquareLaw,
-    /// Steering device at half the tail.
-    pub steering: SquareLaw,
+    pub converter: f64,
+    pub bottom: f64,
 }
 
-/// Currents at which each device is characterised.
+/// Branch currents of the amplifier at one VC, A.
 #[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
-pub struct Currents {
-    pub quiescent: f64,
-    pub output: f64,
-    pub steering: f64,
+pub struct Branches {
+    /// One 0.1 uA branch of the IBP mirror.
+    pub unit: f64,
+    /// The reference diode's current, IBQ and the replica shifter's unit.
+    pub reference: f64,
+    /// Quiescent current of the grounded resistor.
+    pub loop_current: f64,
+    /// The replica's current, the converter's and the floor's.
+    pub replica: f64,
+    /// Each side of the output pair at zero input.
+    pub pair: f64,
+    pub gain: f64,
+    /// From VDD, with the enable high and with it low.
+    pub supply: f64,
+    pub idle: f64,
 }
 
-/// Control current of the replica at a VC, A.
-pub fn control_current(cell: &CurrentAmplifier, inputs: &Inputs, extracted: &Extracted, vc: f64) -> f64 {
-    let mirror = ratio(&cell.control_mirror_out, &cell.control_mirror_in);
-    let floor = inputs.bias * ratio(&cell.floor, &cell.pass);
-    let midpoint = extracted.root.vgs(inputs.bias);
-    let tail = inputs.tail * ratio(&cell.steering_tail, &cell.pass);
-    mirror * (steered(tail, extracted.steering, vc - midpoint) + floor)
+/// Equation (5): the gain and the branch currents at one VC.
+pub fn branches(cell: &CurrentAmplifier, inputs: &Inputs, extracted: &Extracted, vc: f64) -> Branches {
+    let unit = inputs.ip / cell.bias_units as f64;
+    let reference = inputs.iq + unit;
+    let reference_unit = reference / cell.reference_units as f64;
+    let loop_current = reference_unit * cell.resistor_units as f64 / cell.replica_stack_units as f64;
+    let converter = ((vc - extracted.bottom * unit) / (extracted.converter + extracted.bottom)).max(0.0);
+    let replica = converter + unit / cell.floor_units as f64;
+    let width_ratio = cell.pair_units as f64 / cell.replica_units as f64;
+    let gain = cell.mirror_ratio() * width_ratio * replica / reference;
+    let pair = width_ratio * replica * (loop_current + unit) / reference;
+
+    // every branch that a unit of the IBP mirror or of the 0.1 uA sinks feeds, from the netlist
+    let devices = cell.devices();
+    let count = |gate: &str, skip: &str| -> f64 {
+        devices.iter().filter(|d| d.gate == gate && d.name != skip).map(|d| d.size.fingers as f64).sum()
+    };
+    let idle = inputs.ip
+        + unit * count("IBP", "MPB")
+        + unit * count("NB", "MNBD")
+        + 2.0 * loop_current
+        + reference_unit
+        + 2.0 * replica;
+    // side 1's input and output, side 2's input and its copy into the sink
+    let supply = idle + pair * (3.0 + cell.mirror_ratio());
+    Branches { unit, reference, loop_current, replica, pair, gain, supply, idle }
 }
 
-/// W/L of one device over another's.
-pub fn ratio(numerator: &Mos, denominator: &Mos) -> f64 {
-    let aspect = |m: &Mos| m.total_width() as f64 / m.length as f64;
-    aspect(numerator) / aspect(denominator)
-}
-
-/// Quiescent current of one output device at a VC, A.
-pub fn output_current(cell: &CurrentAmplifier, inputs: &Inputs, extracted: &Extracted, vc: f64) -> f64 {
-    ratio(&cell.output, &cell.replica) * control_current(cell, inputs, extracted, vc)
-}
-
-/// Predicted gain over the VC range, at `points` evenly spaced values from bottom to top.
+/// Predicted gain at `points` evenly spaced values of VC from the bottom to the top of the range.
 pub fn predict(
     cell: &CurrentAmplifier,
     inputs: &Inputs,
@@ -219,13 +126,11 @@ pub fn predict(
     if points < 2 {
         return Err("a prediction needs at least two VC points".into());
     }
-    let rail = rail_for(extracted.resistor, inputs.bias);
     let (bottom, top) = inputs.vc_range;
     Ok((0..points)
         .map(|k| {
             let vc = bottom + (top - bottom) * k as f64 / (points - 1) as f64;
-            let overdrive = extracted.output.overdrive(output_current(cell, inputs, extracted, vc));
-            (vc, gain(extracted.output, extracted.resistor, extracted.root, overdrive, rail))
+            (vc, branches(cell, inputs, extracted, vc).gain)
         })
         .collect())
 }
@@ -235,22 +140,17 @@ pub fn predict(
 pub struct Report {
     pub corner: String,
     pub temp: f64,
-    pub quiescent: f64,
-    pub rail: f64,
-    pub headroom: f64,
-    pub resistance: f64,
-    /// Swing on each output pair gate at full-scale input, V.
-    pub swing: f64,
+    pub converter_ohm: f64,
     pub top_gain: f64,
     pub bottom_gain: f64,
-    pub output_pair_current: f64,
+    pub pair: f64,
+    pub supply: f64,
+    pub idle: f64,
     /// One line for every check that failed.
     pub failures: Vec<String>,
 }
 
-/// Checks one corner: the headroom of the pass device, the output pair's swing against its
-/// linear range at every VC point, and the output pair's current against its budget. Iq is the
-/// bias input through a 1:1 mirror, so its window is checked on the inputs.
+/// Checks one corner: the supply at the top of VC and the idle supply against their budgets.
 pub fn check(
     cell: &CurrentAmplifier,
     inputs: &Inputs,
@@ -259,50 +159,32 @@ pub fn check(
     temp: f64,
 ) -> Result<Report, String> {
     inputs.check()?;
-    let rail = rail_for(extracted.resistor, inputs.bias);
-    let resistor = resistor(extracted.resistor, rail)?;
-    let swing = (extracted.resistor.beta / extracted.root.beta).sqrt() * resistor.resistance * FULL_SCALE;
-    let thermal = 8.617e-5 * (temp + 273.15);
+    let top = branches(cell, inputs, extracted, inputs.vc_range.1);
+    let bottom = branches(cell, inputs, extracted, inputs.vc_range.0);
     let mut failures = Vec::new();
-
-    let headroom = VDD - rail;
-    if headroom < HEADROOM {
+    if top.supply > SUPPLY_BUDGET {
         failures.push(format!(
-            "the pass device keeps {headroom:.3} V, under {HEADROOM} V: the resistor diodes need {:.3} V each",
-            rail / 2.0
+            "the amplifier draws {:.1} uA at the top of VC, over its budget of {:.0} uA",
+            top.supply * 1e6,
+            SUPPLY_BUDGET * 1e6
         ));
     }
-    let gains = predict(cell, inputs, extracted, 5)?;
-    for &(vc, _) in &gains {
-        let overdrive = extracted.output.overdrive(output_current(cell, inputs, extracted, vc));
-        let range = overdrive.max(WEAK_INVERSION_SWING * SLOPE_FACTOR * thermal);
-        if swing > range {
-            failures.push(format!(
-                "at VC = {vc:.2} V the output pair swings {:.1} mV on each gate, past its linear range of {:.1} mV",
-                swing * 1e3,
-                range * 1e3
-            ));
-        }
-    }
-    let pair = 2.0 * output_current(cell, inputs, extracted, inputs.vc_range.1);
-    if pair > inputs.output_pair_budget {
+    if top.idle > IDLE_BUDGET {
         failures.push(format!(
-            "the output pair draws {:.1} uA at the top of VC, over its budget of {:.1} uA",
-            pair * 1e6,
-            inputs.output_pair_budget * 1e6
+            "the idle amplifier draws {:.1} uA, over its budget of {:.0} uA",
+            top.idle * 1e6,
+            IDLE_BUDGET * 1e6
         ));
     }
     Ok(Report {
         corner: corner.to_string(),
         temp,
-        quiescent: resistor.quiescent,
-        rail,
-        headroom,
-        resistance: resistor.resistance,
-        swing,
-        top_gain: gains.last().unwrap().1,
-        bottom_gain: gains[0].1,
-        output_pair_current: pair,
+        converter_ohm: extracted.converter,
+        top_gain: top.gain,
+        bottom_gain: bottom.gain,
+        pair: top.pair,
+        supply: top.supply,
+        idle: top.idle,
         failures,
     })
 }
@@ -323,188 +205,104 @@ pub fn check_top_gain(reports: &[Report]) -> Result<f64, String> {
     Ok(weakest)
 }
 
-/// Width of the replica that sets a top gain, by the square law at the extracted parameters.
-/// The output pair's width is held; a wider replica lowers the gain.
-pub fn choose_replica(
-    cell: &CurrentAmplifier,
-    inputs: &Inputs,
-    extracted: &Extracted,
-    target: f64,
-) -> Result<Mos, String> {
-    inputs.check()?;
-    // equation (5) is linear in the overdrive
-    let rail = rail_for(extracted.resistor, inputs.bias);
-    let needed_overdrive = target / gain(extracted.output, extracted.resistor, extracted.root, 1.0, rail);
-    let needed_current = extracted.output.beta / 2.0 * needed_overdrive * needed_overdrive;
-    if 2.0 * needed_current > inputs.output_pair_budget {
-        return Err(format!(
-            "a top gain of {target} needs {:.1} uA in the output pair, over its budget of {:.1} uA",
-            2.0 * needed_current * 1e6,
-            inputs.output_pair_budget * 1e6
+/// The resistor deck: each of the converter's resistors alone, fed the test current.
+pub fn extraction_deck(header: &str, temp: f64, cell: &CurrentAmplifier) -> String {
+    let mut deck = format!("* converter resistors\n{header}.temp {temp}\n");
+    for (name, resistor) in [("converter", &cell.converter_resistor), ("bottom", &cell.bottom_resistor)] {
+        deck.push_str(&format!(
+            "x{name} {name} 0 0 {} l={}\ni{name} 0 {name} {TEST_CURRENT:e}\n",
+            resistor.model(),
+            crate::devices::um(resistor.length)
         ));
     }
-    let control = control_current(cell, inputs, extracted, inputs.vc_range.1);
-    let width = cell.output.total_width() as f64 * control / needed_current;
-    let width = (width / pdk::GRID as f64).round() as i64 * pdk::GRID;
-    let replica = Mos::new(width, cell.replica.length, 1);
-    replica.check()?;
-    Ok(replica)
-}
-
-/// The single-device deck: each device diode-connected at its operating current and at 10 %
-/// more, its source and body on the rail.
-pub fn extraction_deck(models: &Path, corner: &str, temp: f64, cell: &CurrentAmplifier, currents: &Currents) -> String {
-    let mut deck = format!(
-        "* square-law extraction\n.lib \"{}\" {corner}\n.temp {temp}\nvdd vdd 0 {VDD}\n",
-        models.display()
-    );
-    let devices = [
-        ("resistor", pdk::PFET, cell.resistor, currents.quiescent),
-        ("root", pdk::NFET, cell.pass, currents.quiescent),
-        ("output", pdk::NFET, cell.output, currents.output),
-        ("steering", pdk::NFET, cell.steering, currents.steering),
-    ];
-    let mut prints = Vec::new();
-    for (name, model, size, current) in devices {
-        for (step, scale) in [("low", 1.0), ("high", 1.1)] {
-            let node = format!("{name}_{step}");
-            let instance = if model == pdk::PFET {
-                format!("x{node} {node} {node} vdd vdd {model} W={} L={}\ni{node} {node} 0 {:e}\n", um(size.total_width()), um(size.length), current * scale)
-            } else {
-                format!("x{node} {node} {node} 0 0 {model} W={} L={}\ni{node} vdd {node} {:e}\n", um(size.total_width()), um(size.length), current * scale)
-            };
-            deck.push_str(&instance);
-            let magnitude = if model == pdk::PFET { format!("{VDD} - v({node})") } else { format!("v({node})") };
-            prints.push(format!("let {node}_v = {magnitude}\nprint {node}_v\n"));
-        }
-    }
-    deck.push_str(".control\nset num_threads=1\nop\n");
-    for line in prints {
-        deck.push_str(&line);
-    }
-    deck.push_str("quit\n.endc\n.end\n");
+    deck.push_str(".control\nset num_threads=1\nop\nlet converter_v = v(converter)\nlet bottom_v = v(bottom)\nprint converter_v bottom_v\nquit\n.endc\n.end\n");
     deck
 }
 
-/// Reads the extraction run's figures.
-pub fn read_extraction(figures: &Figures, currents: &Currents) -> Result<Extracted, String> {
-    let fit = |name: &str, current: f64| -> Result<SquareLaw, String> {
-        let low = figures.get(&format!("{name}_low_v"))?;
-        let high = figures.get(&format!("{name}_high_v"))?;
-        SquareLaw::fit((current, low), (current * 1.1, high)).map_err(|e| format!("{name}: {e}"))
+/// Reads the resistor run's figures.
+pub fn read_extraction(figures: &Figures) -> Result<Extracted, String> {
+    let resistance = |name: &str| -> Result<f64, String> {
+        let volts = figures.get(&format!("{name}_v"))?;
+        if !(volts > 0.0) {
+            return Err(format!("the {name} resistor reads {volts} V at {TEST_CURRENT:e} A"));
+        }
+        Ok(volts / TEST_CURRENT)
     };
-    Ok(Extracted {
-        resistor: fit("resistor", currents.quiescent)?,
-        root: fit("root", currents.quiescent)?,
-        output: fit("output", currents.output)?,
-        steering: fit("steering", currents.steering)?,
-    })
+    Ok(Extracted { converter: resistance("converter")?, bottom: resistance("bottom")? })
 }
 
-/// Currents of the standard cell: the output device's follows from the mirror ratios.
-pub fn standard_currents(cell: &CurrentAmplifier, inputs: &Inputs) -> Currents {
-    let tail = inputs.tail * ratio(&cell.steering_tail, &cell.pass);
-    let control = ratio(&cell.control_mirror_out, &cell.control_mirror_in) * tail;
-    Currents {
-        quiescent: inputs.bias,
-        output: ratio(&cell.output, &cell.replica) * control,
-        steering: tail / 2.0,
-    }
-}
-
-/// Runs the extraction at one corner in a run folder of its own.
-pub fn extract(
-    folder: &Path,
-    models: &Path,
-    corner: &str,
-    temp: f64,
-    cell: &CurrentAmplifier,
-    inputs: &Inputs,
-) -> Result<Extracted, String> {
-    if !pdk::CORNERS.contains(&corner) {
-        return Err(format!("unknown corner '{corner}'; the corners are {}", pdk::CORNERS.join(", ")));
-    }
-    let currents = standard_currents(cell, inputs);
+/// Runs the resistor deck at one corner in a run folder of its own.
+pub fn extract(folder: &Path, pdk_root: &Path, corner: &str, temp: f64, cell: &CurrentAmplifier) -> Result<Extracted, String> {
+    let header = pdk::corner_header(pdk_root, "sky130A", corner, false)?;
     let run = Ngspice::new(folder)?;
-    let output = run
-        .run("extract", &extraction_deck(models, corner, temp, cell, &currents))
-        .map_err(|e| e.to_string())?;
-    read_extraction(&output.figures, &currents)
+    let output = run.run("extract", &extraction_deck(&header, temp, cell)).map_err(|e| e.to_string())?;
+    read_extraction(&output.figures)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn law(beta: f64, vt: f64) -> SquareLaw {
-        SquareLaw { beta, vt }
+    fn resistors() -> Extracted {
+        Extracted { converter: 703e3, bottom: 149e3 }
     }
 
     #[test]
-    fn fit_recovers_a_square_law() {
-        let device = law(200e-6, 0.45);
-        let i1 = 1e-6;
-        let i2 = 1.1e-6;
-        let fitted = SquareLaw::fit((i1, device.vgs(i1)), (i2, device.vgs(i2))).unwrap();
-        assert!((fitted.beta - device.beta).abs() < 1e-9 * device.beta.max(1.0));
-        assert!((fitted.vt - device.vt).abs() < 1e-9);
+    fn gain_is_a_straight_line_in_vc_past_the_bottom_resistor() {
+        let cell = CurrentAmplifier::new();
+        let inputs = Inputs::standard();
+        let at = |vc: f64| branches(&cell, &inputs, &resistors(), vc).gain;
+        let slope = (at(0.5) - at(0.3)) / 0.2;
+        assert!((at(0.4) - (at(0.3) + slope * 0.1)).abs() < 1e-12 * at(0.4));
+        // under R_b I_b the converter is off and only the floor is left
+        assert_eq!(at(0.0), at(0.01));
+        assert!(at(0.0) > 0.0 && at(0.0) < 0.2);
     }
 
     #[test]
-    fn fit_refuses_falling_points() {
-        assert!(SquareLaw::fit((1e-6, 0.6), (1.1e-6, 0.59)).is_err());
-        assert!(SquareLaw::fit((1e-6, 0.6), (0.9e-6, 0.61)).is_err());
-        assert!(SquareLaw::fit((0.0, 0.6), (1e-6, 0.7)).is_err());
+    fn a_halved_pair_halves_the_gain() {
+        let cell = CurrentAmplifier::new();
+        let mut halved = cell.clone();
+        halved.pair_units /= 2;
+        let inputs = Inputs::standard();
+        let full = branches(&cell, &inputs, &resistors(), 0.5).gain;
+        let half = branches(&halved, &inputs, &resistors(), 0.5).gain;
+        assert!((half / full - 0.5).abs() < 1e-12);
     }
 
     #[test]
-    fn resistor_and_rail_are_inverse() {
-        let device = law(230e-6, 0.55);
-        let rail = rail_for(device, 1.2e-6);
-        let r = resistor(device, rail).unwrap();
-        assert!((r.quiescent - 1.2e-6).abs() < 1e-15);
-        assert!((r.linear_limit - 4.8e-6).abs() < 1e-14);
-        // R = 1 / (beta (rail - 2 VT)) = 1 / (2 beta s) with s = sqrt(2 Iq / beta)
-        let s = (2.0 * 1.2e-6 / 230e-6_f64).sqrt();
-        assert!((r.resistance - 1.0 / (2.0 * 230e-6 * s)).abs() < 1e-6 * r.resistance);
+    fn idle_is_the_supply_less_the_output_stage() {
+        let cell = CurrentAmplifier::new();
+        let b = branches(&cell, &Inputs::standard(), &resistors(), 0.5);
+        assert!((b.supply - b.idle - b.pair * (3.0 + cell.mirror_ratio())).abs() < 1e-15);
+        assert!(b.idle > 0.0 && b.supply > b.idle);
     }
 
     #[test]
-    fn resistor_below_two_thresholds_fails() {
-        assert!(resistor(law(230e-6, 0.8), 1.5).is_err());
-    }
-
-    #[test]
-    fn gain_scales_with_overdrive_and_output() {
-        let (output, res, root) = (law(2e-3, 0.5), law(300e-6, 0.6), law(600e-6, 0.45));
-        let rail = rail_for(res, 1e-6);
-        let g = gain(output, res, root, 0.1, rail);
-        assert!((gain(output, res, root, 0.2, rail) - 2.0 * g).abs() < 1e-12 * g);
-        assert!((gain(law(4e-3, 0.5), res, root, 0.1, rail) - 2.0 * g).abs() < 1e-12 * g);
-        assert!(g > 0.0);
-    }
-
-    #[test]
-    fn steering_is_complete_and_symmetric() {
-        let pair = law(50e-6, 0.5);
-        assert_eq!(steered(1e-6, pair, 1.0), 1e-6);
-        assert_eq!(steered(1e-6, pair, -1.0), 0.0);
-        assert!((steered(1e-6, pair, 0.0) - 0.5e-6).abs() < 1e-18);
-        let up = steered(1e-6, pair, 0.05);
-        let down = steered(1e-6, pair, -0.05);
-        assert!((up + down - 1e-6).abs() < 1e-15 && up > down);
+    fn budgets_past_their_limits_fail() {
+        let cell = CurrentAmplifier::new();
+        let inputs = Inputs::standard();
+        // a converter resistor small enough to push the supply past 24 uA
+        let low = Extracted { converter: 120e3, bottom: 149e3 };
+        let report = check(&cell, &inputs, &low, "tt", 27.0).unwrap();
+        assert!(report.failures.iter().any(|f| f.contains("budget of 24")), "{report:?}");
+        let report = check(&cell, &inputs, &resistors(), "tt", 27.0).unwrap();
+        assert!(report.failures.is_empty(), "{report:?}");
     }
 
     #[test]
     fn inputs_outside_the_window_fail() {
         let mut inputs = Inputs::standard();
-        inputs.bias = 0.9e-6;
+        inputs.iq = 0.9e-6;
         assert!(inputs.check().unwrap_err().contains("window"));
         let mut inputs = Inputs::standard();
-        inputs.bias = 1.6e-6;
+        inputs.iq = 1.6e-6;
         assert!(inputs.check().is_err());
         let mut inputs = Inputs::standard();
-        inputs.vc_range = (1.2, 0.2);
+        inputs.vc_range = (0.5, 0.0);
+        assert!(inputs.check().is_err());
+        let mut inputs = Inputs::standard();
+        inputs.ip = 0.0;
         assert!(inputs.check().is_err());
         assert!(Inputs::standard().check().is_ok());
     }
@@ -514,14 +312,12 @@ mod tests {
         let report = |g: f64| Report {
             corner: "tt".into(),
             temp: 27.0,
-            quiescent: 1e-6,
-            rail: 1.4,
-            headroom: 0.4,
-            resistance: 3e4,
-            swing: 0.02,
+            converter_ohm: 7e5,
             top_gain: g,
             bottom_gain: 0.1,
-            output_pair_current: 1e-5,
+            pair: 1e-6,
+            supply: 1.5e-5,
+            idle: 4e-6,
             failures: vec![],
         };
         assert_eq!(check_top_gain(&[report(9.0), report(12.0)]).unwrap(), 9.0);
@@ -529,5 +325,16 @@ mod tests {
         assert!(check_top_gain(&[report(12.0), report(7.99)]).is_err());
         assert!(check_top_gain(&[report(16.0), report(17.0)]).is_err());
         assert!(check_top_gain(&[]).is_err());
+    }
+
+    #[test]
+    fn a_missing_or_negative_resistor_reading_fails() {
+        let figures = Figures::parse("converter_v = 0.703\n").unwrap();
+        assert!(read_extraction(&figures).is_err());
+        let figures = Figures::parse("converter_v = 0.703\nbottom_v = -0.1\n").unwrap();
+        assert!(read_extraction(&figures).is_err());
+        let figures = Figures::parse("converter_v = 0.703\nbottom_v = 0.149\n").unwrap();
+        let r = read_extraction(&figures).unwrap();
+        assert!((r.converter - 703e3).abs() < 1e-6 && (r.bottom - 149e3).abs() < 1e-6);
     }
 }

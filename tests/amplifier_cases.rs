@@ -209,6 +209,9 @@ fn command_prints_every_figure() {
         ("gain_bottom_vs_high", 0.12),
         ("gain_bottom_vs_low", -0.15),
         ("nonlinearity_worst_vc", 1.8),
+        // the triangle's peak on the zero point, over the gain of 4
+        ("offset_output_ua", 0.005 * 8.0 * 21.0 / 19.0),
+        ("offset_input_na", 0.005 * 8.0 * 21.0 / 19.0 / 4.0 * 1e3),
     ] {
         let value = figures.get(name).unwrap();
         assert!((value - expected).abs() < 1e-6, "{name} = {value}");
@@ -217,6 +220,104 @@ fn command_prints_every_figure() {
     let output = thera().env("SIGNOFF_DIR", &folder).args(["measure", "amplifier"]).output().unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(String::from_utf8_lossy(&output.stdout).contains("gain_max = 4.000000"));
+}
+
+/// Top lines whose outputs at zero input are `zero_high` and `zero_low`, over clean bottom lines.
+fn offset_lines(name: &str, gain_high: f64, zero_high: f64, gain_low: f64, zero_low: f64) -> PathBuf {
+    let folder = four_lines(name, [8.5, -8.5, 0.1, -0.1]);
+    write_sweep(&folder, "amp_top_high.txt", 1.8, HIGH, &inputs(POINTS), |x| gain_high * x + zero_high);
+    write_sweep(&folder, "amp_top_low.txt", 1.8, LOW, &inputs(POINTS), |x| gain_low * x + zero_low);
+    folder
+}
+
+#[test]
+fn offset_just_past_a_hundred_nanoamperes() {
+    for nanoamperes in [101.0, 99.0] {
+        let offset = nanoamperes * 1e-9;
+        for on_high in [true, false] {
+            let folder = if on_high {
+                offset_lines("offset-limit", 8.0, 8.0 * offset, -8.0, 2e-7)
+            } else {
+                offset_lines("offset-limit", 8.0, 2e-7, -8.0, 8.0 * offset)
+            };
+            let r = read(&folder);
+            assert!(near(r.offset_input, offset, 1e-9), "{nanoamperes} nA: {}", r.offset_input);
+            assert_eq!(r.offset_input <= 100e-9, nanoamperes < 100.0);
+            let printed_na = printed(&folder, "offset_input_na");
+            assert!(near(printed_na, nanoamperes, 1e-7), "{printed_na}");
+            assert_eq!(printed_na <= 100.0, nanoamperes < 100.0);
+            assert!(near(printed(&folder, "offset_output_ua"), 8.0 * nanoamperes * 1e-3, 1e-6));
+        }
+    }
+}
+
+#[test]
+fn offsets_take_the_larger_in_either_order_and_level() {
+    // The larger output and the larger input-referred offset sit on different sweeps, so each
+    // figure shows which sweep it took.
+    for larger_input_on_high in [true, false] {
+        let (gain_high, zero_high, gain_low, zero_low) =
+            if larger_input_on_high { (4.0, 3e-7, -12.0, -6e-7) } else { (12.0, 6e-7, -4.0, -3e-7) };
+        for (high_file, low_file) in [("amp_a.txt", "amp_b.txt"), ("amp_b.txt", "amp_a.txt")] {
+            let folder = scratch("offset-order");
+            write_sweep(&folder, high_file, 1.8, HIGH, &inputs(POINTS), |x| gain_high * x + zero_high);
+            write_sweep(&folder, low_file, 1.8, LOW, &inputs(POINTS), |x| gain_low * x + zero_low);
+            write_line(&folder, "amp_c.txt", 0.0, HIGH, 0.1);
+            write_line(&folder, "amp_d.txt", 0.0, LOW, -0.1);
+            let r = read(&folder);
+            let output = if larger_input_on_high { -6e-7 } else { 6e-7 };
+            assert!(near(r.offset_output, output, 1e-9), "{high_file}: {}", r.offset_output);
+            assert!(near(r.offset_input, 75e-9, 1e-9), "{high_file}: {}", r.offset_input);
+            assert!(near(printed(&folder, "offset_output_ua"), output * 1e6, 1e-6));
+            assert!(near(printed(&folder, "offset_input_na"), 75.0, 1e-7));
+        }
+    }
+}
+
+#[test]
+fn offset_interpolates_between_the_points_around_zero() {
+    // By hand: the chord of 2e5 x^2 from -0.1 uA to +0.3 uA crosses zero input at
+    // 2e5 * 0.1e-6 * 0.3e-6 = 6 nA, which with the 10 nA offset of the line makes 16 nA.
+    let iin: Vec<f64> = [-1.0, -0.75, -0.5, -0.25, -0.1, 0.3, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+        .iter()
+        .map(|x| x * FULL_SCALE)
+        .collect();
+    let curve = |x: f64| 6.0 * x + 1e-8 + 2e5 * x * x;
+    let iout: Vec<f64> = iin.iter().map(|&x| curve(x)).collect();
+    let zero = amplifier::output_at_zero(&iin, &iout).unwrap();
+    assert!(near(zero, 16e-9, 1e-9), "{zero}");
+
+    let folder = offset_lines("offset-interpolated", 8.0, 1e-9, -8.0, 1e-9);
+    write_sweep(&folder, "amp_top_high.txt", 1.8, HIGH, &iin, curve);
+    let r = read(&folder);
+    assert!(near(r.offset_output, 16e-9, 1e-9), "{}", r.offset_output);
+    assert!(near(printed(&folder, "offset_output_ua"), 0.016, 1e-6));
+}
+
+#[test]
+fn offset_takes_a_point_on_zero_as_it_is() {
+    // the triangle's neighbours sit at half its height, so a chord over them would read half
+    let folder = four_lines("offset-on-zero", [4.0, -4.0, 0.1, -0.1]);
+    write_triangle(&folder, "amp_top_high.txt", 1.8, HIGH, 1.0);
+    let height = 0.01 * 8.0 * FULL_SCALE * POINTS as f64 / (POINTS as f64 - 2.0);
+    let r = read(&folder);
+    assert!(near(r.offset_output, height, 1e-9), "{} against {height}", r.offset_output);
+}
+
+#[test]
+fn sweep_without_zero_input_fails() {
+    let above: Vec<f64> = (0..POINTS).map(|k| 0.05e-6 + 0.95e-6 * k as f64 / (POINTS - 1) as f64).collect();
+    let below: Vec<f64> = above.iter().rev().map(|x| -x).collect();
+    let from_zero: Vec<f64> = (0..POINTS).map(|k| 1e-6 * k as f64 / (POINTS - 1) as f64).collect();
+    for iin in [&above, &below, &from_zero] {
+        let iout: Vec<f64> = iin.iter().map(|x| 8.0 * x).collect();
+        let error = amplifier::output_at_zero(iin, &iout).unwrap_err();
+        assert!(error.contains("does not hold zero input"), "{error}");
+    }
+    // the reach check of the sweep refuses it first in a run folder
+    let folder = four_lines("offset-no-zero", [8.5, -8.5, 0.1, -0.1]);
+    write_sweep(&folder, "amp_top_low.txt", 1.8, LOW, &above, |x| -8.5 * x);
+    fails(&folder, "amp_top_low.txt:");
 }
 
 #[test]

@@ -1,8 +1,8 @@
 * current_amplifier gain over the VC range, schematic, for the prediction study
-.lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" @CORNER@
+.include header.sp
 .include ../../spice/current_amplifier.spice
 .temp 27
-.param vc_level=0.2
+.param vc_level=0
 .options abstol=1e-14
 
 vsupply vdd 0 1.8
@@ -12,15 +12,16 @@ ibp ibp 0 0.5u
 itrim 0 itrim 0
 vctl vc 0 {vc_level}
 vsign vs 0 1.8
+ven en 0 1.8
 iin 0 inx 0
 vsense inx in 0
 vout out 0 0.9
 
-xdut vdd 0 in out vc vs ibq ibp itrim current_amplifier
+xdut vdd 0 in out vc vs en ibq ibp itrim current_amplifier
 
 .control
 set num_threads=1
-foreach level 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   alterparam vc_level = $level
   reset
   dc iin -1u 1u 20n

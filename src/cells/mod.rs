@@ -10,6 +10,7 @@ pub use bias::Bias;
 pub use current_amplifier::CurrentAmplifier;
 pub use current_switch::{CurrentSwitch, SwitchVariant};
 
+use crate::devices::capacitor::Capacitor;
 use crate::devices::resistor::Resistor;
 use crate::devices::{Mos, Polarity, Terminal};
 use crate::geometry::Shapes;
@@ -212,6 +213,9 @@ pub trait Schematic {
     /// Every transistor, including those of its strips and their dummies.
     fn devices(&self) -> Vec<Device>;
     fn resistors(&self) -> Vec<Resistor> {
+        Vec::new()
+    }
+    fn capacitors(&self) -> Vec<Capacitor> {
         Vec::new()
     }
 }

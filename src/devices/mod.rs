@@ -4,6 +4,7 @@
 //! and gate ends in a met1 strap of one width on its own column, so the cell can run each strap
 //! straight to a routing track. Columns are at least `COLUMN_PITCH` apart.
 
+pub mod capacitor;
 pub mod resistor;
 
 use crate::geometry::{self, Rect, Shapes};

@@ -1,4 +1,4 @@
-//! Gain and nonlinearity of the current amplifier from its DC sweeps (`amp_*.txt`).
+//! Gain, nonlinearity and offset of the current amplifier from its DC sweeps (`amp_*.txt`).
 
 use std::path::Path;
 
@@ -59,6 +59,8 @@ pub struct Sweep {
     pub vs_high: bool,
     pub slope: f64,
     pub nonlinearity_pct: f64,
+    /// Output at zero input, in amperes.
+    pub zero_output: f64,
 }
 
 impl Sweep {
@@ -113,6 +115,29 @@ fn check_input(iin: &[f64]) -> Result<(), String> {
     Ok(())
 }
 
+/// Output at zero input, by straight interpolation between the two points around it; a point
+/// exactly at zero is taken as it is. The input must rise and hold zero strictly inside its range.
+pub fn output_at_zero(iin: &[f64], iout: &[f64]) -> Result<f64, String> {
+    if iin.len() != iout.len() {
+        return Err(format!("{} inputs against {} outputs", iin.len(), iout.len()));
+    }
+    let (Some(&first), Some(&last)) = (iin.first(), iin.last()) else {
+        return Err("no points".into());
+    };
+    if let Some(pair) = iin.windows(2).find(|p| !(p[1] > p[0])) {
+        return Err(format!("iin does not rise from {:e} A to {:e} A", pair[0], pair[1]));
+    }
+    if !(first < 0.0 && last > 0.0) {
+        return Err(format!("the sweep from {first:e} A to {last:e} A does not hold zero input inside it"));
+    }
+    let below = iin.iter().rposition(|&x| x <= 0.0).unwrap_or(0);
+    let (x0, x1, y0, y1) = (iin[below], iin[below + 1], iout[below], iout[below + 1]);
+    if x0 == 0.0 {
+        return Ok(y0);
+    }
+    Ok(y0 - x0 * (y1 - y0) / (x1 - x0))
+}
+
 /// Reads one sweep from -1 uA to +1 uA at one VC and VS. The gain is the slope of the
 /// least-squares line of iout against iin, and the nonlinearity is the largest distance from that
 /// line as a share of the output span. Every error names `source`.
@@ -136,6 +161,7 @@ pub fn read_sweep(table: &Table, source: &str) -> Result<Sweep, String> {
             return Err("the output does not move, so its linearity cannot be judged".into());
         }
         let deviation = iin.iter().zip(&iout).map(|(&x, &y)| (y - line.at(x)).abs()).fold(0.0, f64::max);
+        let zero_output = output_at_zero(&iin, &iout)?;
 
         Ok(Sweep {
             source: source.to_string(),
@@ -143,13 +169,14 @@ pub fn read_sweep(table: &Table, source: &str) -> Result<Sweep, String> {
             vs_high,
             slope: line.slope,
             nonlinearity_pct: 100.0 * deviation / span,
+            zero_output,
         })
     };
     read().map_err(|e| format!("{source}: {e}"))
 }
 
 /// Figures of one bench run. Gains are dimensionless, the nonlinearity is in percent and its VC
-/// in volts.
+/// in volts, the offsets in amperes.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Reading {
     pub gain_max: f64,
@@ -160,6 +187,10 @@ pub struct Reading {
     pub gain_bottom_vs_high: f64,
     pub gain_bottom_vs_low: f64,
     pub nonlinearity_worst_vc: f64,
+    /// Output at zero input at the top of VC, the one of larger magnitude, with its sign.
+    pub offset_output: f64,
+    /// Output at zero input over the sweep's own slope at the top of VC, the larger magnitude.
+    pub offset_input: f64,
 }
 
 /// The one sweep of each VS level at a VC point.
@@ -203,6 +234,20 @@ pub fn reading(sweeps: &[Sweep]) -> Result<Reading, String> {
 
     let (top_high, top_low) = pair_at(sweeps, top, "top")?;
     let (bottom_high, bottom_low) = pair_at(sweeps, bottom, "bottom")?;
+
+    // offsets at the top
+    let mut offset_output: f64 = 0.0;
+    let mut offset_input: f64 = 0.0;
+    for s in [top_high, top_low] {
+        if s.slope == 0.0 {
+            return Err(format!("{}: a slope of zero leaves the offset without an input value", s.source));
+        }
+        if s.zero_output.abs() > offset_output.abs() {
+            offset_output = s.zero_output;
+        }
+        offset_input = offset_input.max((s.zero_output / s.slope).abs());
+    }
+
     Ok(Reading {
         gain_max: top_high.signed_gain().min(top_low.signed_gain()),
         gain_min: bottom_high.slope.abs().max(bottom_low.slope.abs()),
@@ -212,34 +257,14 @@ pub fn reading(sweeps: &[Sweep]) -> Result<Reading, String> {
         gain_bottom_vs_high: bottom_high.slope,
         gain_bottom_vs_low: bottom_low.slope,
         nonlinearity_worst_vc: worst.vc,
+        offset_output,
+        offset_input,
     })
 }
 
-/// Every `amp_*.txt` of a run folder, in name order.
-pub fn sweep_files(folder: &Path) -> Result<Vec<std::path::PathBuf>, String> {
-    let entries = std::fs::read_dir(folder).map_err(|e| format!("cannot read {}: {e}", folder.display()))?;
-    let mut files = Vec::new();
-    for entry in entries {
-        let path = entry.map_err(|e| format!("cannot read {}: {e}", folder.display()))?.path();
-        let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("");
-        if name.starts_with("amp_") && name.ends_with(".txt") {
-            files.push(path);
-        }
-    }
-    if files.is_empty() {
-        return Err(format!("no amp_*.txt in {}", folder.display()));
-    }
-    files.sort();
-    Ok(files)
-}
-
+/// The figures of every `amp_*.txt` of a run folder.
 pub fn measure(folder: &Path) -> Result<Reading, String> {
-    let mut sweeps = Vec::new();
-    for path in sweep_files(folder)? {
-        let source = path.display().to_string();
-        sweeps.push(read_sweep(&Table::load(&path)?, &source)?);
-    }
-    reading(&sweeps)
+    reading(&super::table::load_sweeps(folder, "amp_", read_sweep)?)
 }
 
 #[cfg(test)]
@@ -274,7 +299,7 @@ mod tests {
     }
 
     fn sweep(vc: f64, vs_high: bool, slope: f64, nonlinearity_pct: f64) -> Sweep {
-        Sweep { source: format!("vc{vc}-{vs_high}"), vc, vs_high, slope, nonlinearity_pct }
+        Sweep { source: format!("vc{vc}-{vs_high}"), vc, vs_high, slope, nonlinearity_pct, zero_output: 1e-8 }
     }
 
     #[test]
@@ -406,6 +431,48 @@ mod tests {
             assert_eq!((r.gain_bottom_vs_high, r.gain_bottom_vs_low), (0.15, -0.18));
             sweeps.reverse();
         }
+    }
+
+    #[test]
+    fn zero_output_between_two_points() {
+        // by hand: the chord from (-1, 2) to (3, 10) crosses zero input at 4
+        let y = output_at_zero(&[-2.0, -1.0, 3.0, 4.0], &[0.0, 2.0, 10.0, 7.0]).unwrap();
+        assert!(close(y, 4.0), "{y}");
+    }
+
+    #[test]
+    fn zero_output_at_a_point_on_zero() {
+        let y = output_at_zero(&[-1.0, 0.0, 1.0], &[5.0, -3.0, 5.0]).unwrap();
+        assert_eq!(y, -3.0);
+    }
+
+    #[test]
+    fn zero_output_needs_zero_inside() {
+        for iin in [[0.5, 1.0, 2.0], [0.0, 1.0, 2.0], [-2.0, -1.0, 0.0], [-3.0, -2.0, -1.0]] {
+            let e = output_at_zero(&iin, &[1.0, 2.0, 3.0]).unwrap_err();
+            assert!(e.contains("does not hold zero input"), "{iin:?}: {e}");
+        }
+        assert!(output_at_zero(&[], &[]).is_err());
+        assert!(output_at_zero(&[1.0, -1.0], &[0.0, 0.0]).unwrap_err().contains("does not rise"));
+        assert!(output_at_zero(&[-1.0, 1.0], &[0.0]).is_err());
+    }
+
+    #[test]
+    fn offsets_at_the_top_only() {
+        let mut sweeps = vec![
+            sweep(1.8, true, 4.0, 0.5),
+            sweep(1.8, false, -12.0, 0.5),
+            sweep(0.0, true, 0.15, 0.5),
+            sweep(0.0, false, -0.18, 0.5),
+        ];
+        sweeps[0].zero_output = 3e-7;
+        sweeps[1].zero_output = -6e-7;
+        sweeps[2].zero_output = 5e-6;
+        let r = reading(&sweeps).unwrap();
+        assert_eq!(r.offset_output, -6e-7);
+        assert!(close(r.offset_input * 1e9, 75.0), "{}", r.offset_input);
+        sweeps[1].slope = 0.0;
+        assert!(reading(&sweeps).unwrap_err().contains("slope of zero"));
     }
 
     #[test]

@@ -1,6 +1,7 @@
 //! ngspice decks, runs and the reading of what they print.
 
 pub mod amplifier;
+pub mod compliance;
 pub mod figures;
 pub mod power_up;
 pub mod route;

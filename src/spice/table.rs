@@ -1,6 +1,6 @@
 //! Tables written by ngspice's `wrdata` with `wr_singlescale` and `wr_vecnames` set.
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Table {
@@ -57,6 +57,33 @@ impl Table {
             .ok_or_else(|| format!("no vector '{name}' among {}", self.names.join(" ")))?;
         Ok(self.rows.iter().map(|r| r[index]).collect())
     }
+}
+
+/// Every `PREFIX*.txt` of a run folder, in name order; none is an error.
+pub fn files_with_prefix(folder: &Path, prefix: &str) -> Result<Vec<PathBuf>, String> {
+    let entries = std::fs::read_dir(folder).map_err(|e| format!("cannot read {}: {e}", folder.display()))?;
+    let mut files = Vec::new();
+    for entry in entries {
+        let path = entry.map_err(|e| format!("cannot read {}: {e}", folder.display()))?.path();
+        let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("");
+        if name.starts_with(prefix) && name.ends_with(".txt") {
+            files.push(path);
+        }
+    }
+    if files.is_empty() {
+        return Err(format!("no {prefix}*.txt in {}", folder.display()));
+    }
+    files.sort();
+    Ok(files)
+}
+
+/// Every `PREFIX*.txt` of a run folder read by `read`, in name order.
+pub fn load_sweeps<S>(folder: &Path, prefix: &str, read: impl Fn(&Table, &str) -> Result<S, String>) -> Result<Vec<S>, String> {
+    let mut sweeps = Vec::new();
+    for path in files_with_prefix(folder, prefix)? {
+        sweeps.push(read(&Table::load(&path)?, &path.display().to_string())?);
+    }
+    Ok(sweeps)
 }
 
 #[cfg(test)]

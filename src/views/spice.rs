@@ -31,6 +31,10 @@ pub fn subcircuit(cell: &dyn Schematic) -> String {
         text.push_str(&resistor.spice());
         text.push('\n');
     }
+    for capacitor in cell.capacitors() {
+        text.push_str(&capacitor.spice());
+        text.push('\n');
+    }
     text.push_str(&format!(".ends {}\n", cell.name()));
     text
 }

@@ -1,34 +1,43 @@
 #!/usr/bin/env python3
-"""Equation (5) and (6) in their single-rail forms, evaluated with numpy at one point.
-
-Writes the inputs and the figures as name = value lines; tests/sizing.rs reads the file
-that this script wrote (equation5.txt) and compares thera's evaluation with it.
-"""
+"""Equation (5) in its single-rail, weak-inversion form, evaluated with numpy at one point of the
+amplifier as built. Writes the inputs and the figures as name = value lines; tests/sizing.rs reads
+its printout (equation5.txt) and compares thera's evaluation with it."""
 import numpy as np
 
-# one point: resistor pfet, root nfet, output nfet (beta in A/V^2, VT in V)
-beta_res, vt_res = 3.1e-4, 0.52
-beta_root, vt_root = 6.4e-4, 0.41
-beta_out, vt_out = 5.2e-3, 0.43
-quiescent = 1.0e-6
-overdrive = 0.061
+# the bias the benches give and the converter's two resistors at one corner
+iq, ip = 1.0e-6, 0.5e-6
+converter, bottom = 903.5e3, 190.2e3
+vc = 0.5
 
-# rail from the quiescent current, then equation (6)
-rail = 2.0 * (vt_res + np.sqrt(2.0 * quiescent / beta_res))
-resistance = 1.0 / (beta_res * (rail - 2.0 * vt_res))
+# counts of units in the cell
+bias_units, reference_units, pair_units, replica_units = 5, 4, 4, 2
+mirror_in, mirror_out, floor_units = 2, 32, 32
 
-# equation (5): node swing through the root devices into the output pair
-gain = 2.0 * (beta_out / beta_res) * np.sqrt(beta_res / beta_root) * overdrive / (rail - 2.0 * vt_res)
+unit = ip / bias_units
+reference = iq + unit
+# VC over R_d and R_b, R_b fed one unit from below, and the floor beside it
+replica = max(0.0, (vc - bottom * unit) / (converter + bottom)) + unit / floor_units
 
-# the same gain the long way: current to node swing, gate swing, output current
-swing = 1e-6 * resistance * np.sqrt(beta_res / beta_root)
-i_plus = beta_out / 2.0 * (overdrive + swing) ** 2
-i_minus = beta_out / 2.0 * (overdrive - swing) ** 2
-gain_long_way = (i_plus - i_minus) / 1e-6
+# the pair's two currents differ by the input times I_R / I_ref and its width over the replica's
+width_ratio = pair_units / replica_units
+per_input = width_ratio * replica / reference
+gain = (mirror_out / mirror_in) * per_input
+
+# the same the long way: both sides of the pair at +/-1 uA, in weak inversion, through the mirrors
+q = 0.8e-6
+for x in (1e-6, -1e-6):
+    down = x / 2 + np.sqrt(x * x / 4 + q * q)
+    up = down - x
+    side_down = width_ratio * replica * (down + unit) / reference
+    side_up = width_ratio * replica * (up + unit) / reference
+    if x > 0:
+        out_plus = (mirror_out / mirror_in) * (side_down - side_up)
+    else:
+        out_minus = (mirror_out / mirror_in) * (side_down - side_up)
+gain_long_way = (out_plus - out_minus) / 2e-6
 
 for name, value in [
-    ("beta_res", beta_res), ("vt_res", vt_res), ("beta_root", beta_root), ("vt_root", vt_root),
-    ("beta_out", beta_out), ("vt_out", vt_out), ("quiescent", quiescent), ("overdrive", overdrive),
-    ("rail", rail), ("resistance", resistance), ("gain", gain), ("gain_long_way", gain_long_way),
+    ("iq", iq), ("ip", ip), ("converter", converter), ("bottom", bottom), ("vc", vc),
+    ("replica", replica), ("gain", gain), ("gain_long_way", gain_long_way),
 ]:
     print(f"{name} = {value:.12e}")

@@ -18,7 +18,7 @@ Built so far:
 | `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction. Its followers feed diode-connected mirrors whose outputs are the terminals (OUTP sinks the positive part of the input, OUTN sources the negative part). Own rows on the extracted switch for sign resolution, routed-current error, wrong-sign current and supply current, with the terminals at 0.9 V and 0.5 V |
 | `current_switch_mirror` | The rival switch of the plan's comparison: the same decision core with self-cascode NMOS and PMOS mirrors sized for the area budget instead of for the routed error. Drawn, checked and extracted like the feedback switch, with the same rows. `doc/studies/switch_variants.md` compares the two over 40 mismatch seeds |
 | `bias` | A beta multiplier on an own-drawn res_xhigh_po resistor (7.2 um of the 0.35 um width), with a start-up branch and typed outputs (name, source or sink, ratio): IBQL and IBQR source the amplifiers' Iq, IBPL and IBPR sink their tail currents. Drawn, checked and extracted. Own rows on the extracted bias for the output currents (with mismatch), its own supply current and power-up from zero supply; the reference spreads further over the corners than the amplifier accepts (review finding R36) |
-| `current_amplifier` | Schematic only. The locked gain and nonlinearity rows and an own supply row run on the schematic at nine points; the gain rows are met, nonlinearity and supply are not yet |
+| `current_amplifier` | Schematic only, about 2,650 um2 of gate area. A translinear loop in weak inversion with its copies held at the drain voltage of the devices they copy, NMOS level shifters with their bulk on their source, a cascoded pair referred to a replica that a resistor-degenerated VC converter feeds, 1:16 cascoded unit mirrors and an enable pin. The locked gain and nonlinearity rows and own rows for supply, idle supply, the top gain in every mismatch sample, offset and output compliance run on the schematic at nine points |
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
@@ -28,10 +28,13 @@ a minimax linear program, and keeps every LBF inside the gain range, the 2 uA he
 +/-1 uA input range (review finding R7). `doc/studies/fit_comparison.md` compares it with an
 independent scipy fit.
 
-The amplifier is sized by a square-law model whose parameters `thera` fits from single-device
-ngspice runs at the currents the devices carry (`src/sizing.rs`, equations (5) and (6) of
-"Current-Mode Piecewise-Linear Function Generators" in single-rail form). The model against the
-simulated gain is in `doc/studies/gain_prediction.md`.
+The amplifier's gain follows equation (5) of "Current-Mode Piecewise-Linear Function Generators"
+in its single-rail, weak-inversion form, A = N (W_O / W_R) (I_R / I_ref), where N is the output
+mirror ratio, W_O / W_R the pair's units over the replica's and I_R the replica current that VC
+sets through two res_xhigh_po resistors (`src/sizing.rs`). The only figures it takes from the
+kit are those two resistances, which `thera` measures at the corner in a single-resistor ngspice
+run. The stated VC range is 0 to 0.5 V at every corner. The model against the simulated gain is in
+`doc/studies/gain_prediction.md`.
 
 ## Commands
 
@@ -55,8 +58,11 @@ target's peak, and writes IKNOT, IPEAK, AL, AR and WSIGN of every cell that rema
 default), `--drop-below` the weight under which an LBF is dropped (0.01 uA) and `--seed` the seed.
 `make study-fit-comparison` repeats the scipy comparison.
 `thera predict --corner C --temp T` prints the predicted gain over the VC range, and `thera size`
-checks the amplifier's headroom, gate swing, top gain and output-pair budget at the nine points
-(Iq is the bias input, whose window the sizing checks on its inputs) (it exits non-zero while a budget is missed). `thera build --help` and `thera measure
+prints the top and bottom gain, the pair's current and the active and idle supply that the model
+gives at the nine points, checks the top gain at the weakest point (8 to 16, aim 10) and both
+supply budgets (24 and 6 uA), prints the gate area, and exits non-zero while a check fails.
+`thera header CORNER [--mismatch]` prints the model lines of a corner, with the resistors and
+capacitors that the specification pairs with it, for the study decks. `thera build --help` and `thera measure
 --help` list the tool's options.
 
 ## Tools the project needs

@@ -1,73 +1,78 @@
 # Predicted against simulated gain
 
 The gain of `current_amplifier` is predicted by equation (5) of "Current-Mode Piecewise-Linear
-Function Generators" in the single-rail form that `thera` uses (`src/sizing.rs`):
+Function Generators" in its single-rail, weak-inversion form, as `thera` evaluates it
+(`src/sizing.rs`):
 
-    A = 2 (beta_out / beta_res) sqrt(beta_res / beta_root) Vov_out / (Vrail - 2 |VTp|)
+    A = N (W_O / W_R) (I_R / I_ref)
 
-Here Vrail is the voltage across the grounded resistor, which follows from Iq by equation (6),
-beta_root belongs to the NMOS devices that turn each diode current back into a gate voltage, and
-Vov_out is the output pair's overdrive. That overdrive is set by the replica current, which VC
-steers. Each beta and VT is fitted by `thera` from two single-device ngspice runs at the current
-that the device carries in the cell, at the corner in question. Because the fit is local, the
-formula reproduces the small-signal gain gm_out / gm_root wherever the devices sit at those
-currents, even in weak inversion, where the whole chain runs.
+N is the output mirror ratio (32 units over 2), W_O / W_R the pair's four core units over the
+replica's two, and I_ref the reference diode's current, IBQ plus one 0.1 uA shifter feed. I_R is
+the replica current that VC sets: VC is forced on the top of R_d, whose bottom sits on R_b fed
+one 0.1 uA unit, so
+
+    I_R = max(0, VC - R_b I_b) / (R_d + R_b) + I_b / 32
+
+where the last term is the floor that keeps a small gain at VC = 0. The only figures that the
+model takes from the kit are R_d and R_b, which `thera` measures in a single-resistor ngspice run
+at the corner, with the resistor corner that the specification pairs with it. The gain is then a
+straight line in VC above about 20 mV, and it moves with the corner only through the resistors
+(ss pairs with high resistance, ff with low).
 
 ## Figures
 
 All figures below are at 27 C on the schematic, with ideal bias currents (1 uA into IBQ and
-0.5 uA out of IBP) and VS high. The simulated figure is the least-squares slope of the output
-over a +/-1 uA input.
+0.5 uA out of IBP), VS high and the enable high. The simulated figure is the least-squares slope
+of the output over a +/-1 uA input. The error is the simulated minus the predicted gain, as a
+share of the predicted gain at the top of VC.
 
 | VC (V) | tt sim | tt pred | ss sim | ss pred | ff sim | ff pred |
 |---|---|---|---|---|---|---|
-| 0.2 | 0.109 | 0.508 | 0.089 | 0.508 | 0.137 | 0.507 |
-| 0.5 | 0.595 | 6.67 | 0.401 | 6.14 | 0.888 | 7.18 |
-| 0.6 | 3.11 | 9.30 | 2.30 | 8.98 | 4.06 | 9.56 |
-| 0.7 | 7.91 | 9.92 | 7.24 | 9.92 | 8.29 | 9.92 |
-| 0.8 | 9.35 | 9.92 | 9.59 | 9.92 | 9.13 | 9.92 |
-| 1.0 | 9.78 | 9.92 | 10.13 | 9.92 | 9.49 | 9.92 |
-| 1.2 | 10.05 | 9.92 | 10.42 | 9.92 | 9.75 | 9.92 |
+| 0 | 0.112 | 0.091 | 0.111 | 0.091 | 0.112 | 0.091 |
+| 0.05 | 1.013 | 0.908 | 0.831 | 0.735 | 1.258 | 1.141 |
+| 0.1 | 2.322 | 2.232 | 1.976 | 1.886 | 2.784 | 2.699 |
+| 0.2 | 4.899 | 4.880 | 4.232 | 4.189 | 5.792 | 5.814 |
+| 0.3 | 7.444 | 7.528 | 6.459 | 6.492 | 8.762 | 8.930 |
+| 0.4 | 9.968 | 10.176 | 8.667 | 8.794 | 11.707 | 12.045 |
+| 0.5 | 12.475 | 12.824 | 10.861 | 11.097 | 14.632 | 15.160 |
 
-At the top of VC (1.2 V) the model error is 1.3 % at tt, 4.8 % at ss and 1.8 % at ff, each as a
-share of the predicted gain. The stated 10 % is therefore met at all three corners.
-
-Below the top the model runs ahead of the circuit. It steers the tail with a square-law pair,
-whose transition is narrower than the weak-inversion pair in the cell. It also gives the output
-pair a square-law transconductance, which at a few nanoamperes reads several times the real
-one, so the bottom of VC is predicted at 0.51 where the circuit gives 0.09 to 0.14. The model
-is only stated for the top of VC.
+Over all eleven VC points of the run (0 to 0.5 V in steps of 50 mV) the largest error is 2.7 %
+at tt, 2.1 % at ss and 3.5 % at ff, each at the top of VC, against the stated 10 %. The model
+runs a few percent high at the top, and at VC = 0 it gives 0.091 where the circuit gives 0.112,
+so the floor carries about a fifth more than 1/32 of a unit. Neither difference was traced to a
+device in this study.
 
 ## Commands
 
     make study-gain-prediction
 
-This builds the cells, runs `doc/studies/gain_over_vc.sp` at tt, ss and ff (one ngspice process
-each), and prints `thera predict --corner C --temp 27 --points 11` beside each run. The table
-above was read from one run of that target on the current netlist.
+This builds the cells, writes the corner's model lines with `thera header`, runs
+`doc/studies/gain_over_vc.sp` at tt, ss and ff (one ngspice process each), and prints `thera
+predict --corner C --temp 27 --points 11` beside each run. The table above was read from one run
+of that target on the current netlist.
 
-## Untrimmed input-referred offset
+## Untrimmed offset, top gain and nonlinearity over 40 samples
 
 The offset is the input at which the least-squares line of the output crosses zero, at the top
-of VC with VS high, tt 27 C on the schematic, over 40 mismatch samples (seeds 1 to 40, `.option
-seed` in the netlist, `tt_mm`).
+of VC (0.5 V) with VS high, tt 27 C on the schematic, over 40 mismatch samples (seeds 1 to 40,
+`.option seed` in the netlist, device mismatch on).
 
 | Figure | Value |
 |---|---|
-| mean | 0.17 uA |
-| sigma | 0.53 uA |
-| least, seed 20 | -1.22 uA |
-| greatest, seed 36 | 1.61 uA |
+| offset, mean | -3.9 nA |
+| offset, sigma | 52 nA |
+| offset, least (seed 16) | -126 nA |
+| offset, greatest (seed 33) | 153 nA |
+| samples past the 100 nA of the offset row | 2 of 40 |
+| top gain, mean and sigma | 12.47 and 0.59 |
+| top gain, least (seed 22) and greatest (seed 17) | 11.40 and 13.95 |
+| nonlinearity at the top of VC, worst (seed 25) | 0.48 % |
 
-The same 40 samples show how much the gain itself moves with mismatch. It has a mean of 10.2 and
-a sigma of 3.6, with a range from 3.0 (seed 27) to 19.9 (seed 24), and 9 of the 40 samples fall
-under 8. The output pair and its replica MOR run in weak inversion, so a threshold mismatch
-between them scales the output current exponentially. The locked gain rows run no mismatch
-samples, so no sign-off row sees this, and it is listed in `signoff/pending` as
-`thera:row:amplifier_gain_mismatch`. ITRIM feeds the root device of the upper diode copy, so a
-current there moves the offset, but the trim range has not been measured against these figures.
+No sample falls under the top gain of 8. ITRIM feeds the root diode of the upper current, so it
+can pull the offset one way only. The two samples past 100 nA stand under
+`thera:row:amplifier_trim_range`, which the bipolar trim is to close.
 
-    make study-amplifier-offset
+    make study-amplifier-offset JOBS=6
 
-This writes one deck for each seed from `doc/studies/amplifier_offset.sp`, runs them four at a
-time (`JOBS` sets the count) and prints one line for each seed with its gain and offset.
+This writes one deck for each seed from `doc/studies/amplifier_offset.sp`, runs them `JOBS` at a
+time and prints one line for each seed with its gain, offset and nonlinearity.

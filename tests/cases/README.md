@@ -17,6 +17,25 @@ project root after `make cells`), and `ngspice -b deck.sp` in the folder writes 
 `branches.txt`. `tests/supply_cases.rs` compares the supply-less-signal reading of `table.txt`
 with the sum of the branch currents.
 
+`amplifier_compliance` is one run of `tb/amp_compliance.sp` on the schematic of
+`current_amplifier` at tt 27 C. `generate.py` writes `deck.sp`, the bench behind a header with the
+tt models, 27 C, a 1.8 V supply and an include of `build/spice/current_amplifier.spice` (run it
+from the project root after `make cells`), and `ngspice -b deck.sp` in the folder writes the three
+`comp_*.txt` tables. `numpy_reading.py` reads them with numpy alone and printed
+`numpy_reading.txt` (run as `python3 numpy_reading.py > numpy_reading.txt` in the folder), and
+`tests/compliance_cases.rs` checks that `thera measure compliance` agrees with it to 1e-9 relative.
+
+`amplifier_idle` is one operating point of the same schematic at tt 27 C in the conditions of
+the idle figure of `tb/amp_supply.sp`: VC at 0.5 V, EN at 0 V, VS at the supply, no input, 1 uA
+into IBQ from a supply of its own, 0.5 uA drawn from IBP, ITRIM left to its zero-current source
+and OUT held at 0.9 V. `generate.py` writes `deck.sp`, in which every device terminal on VDD is
+fed through its own zero-volt source, and `bench.sp`, the supply bench behind the same header.
+`ngspice -b deck.sp` writes `supply.txt` (the current from the supply) and `branches.txt` (the
+current of each terminal), and `ngspice -b bench.sp > bench.txt` keeps the bench's printout.
+`tests/idle_cases.rs` checks that the total is the sum of the branches within 1e-12 A and that
+it is within 1 % of the bench's `idd_idle_ua`. The bench prints the larger of both VS levels; the
+two agree to the digits it prints.
+
 `targets` holds the target curves of the fit. `triangle_to_sine.toml` and `trapezoid.toml` are
 the two targets of the fit comparison, `odd_sine.toml` is the odd target of review finding R7,
 and `two_segments.toml` is a sampled target that two segments meet exactly. Its points were
