@@ -25,7 +25,13 @@ R60 come from one reviewer who had no part in the repair, given the requirements
 a schematic sketch of it (the sizes before R53 and R55), and who ran ngspice on that sketch at
 the corners, with mismatch, from zero supply and with steps and pulses; it did not run the
 real bias, extracted parasitics, MIM capacitors, a VS toggle or the 40-sample offset study.
-R61 was found when the amplifier rows first ran under signoff.
+R61 was found when the amplifier rows first ran under signoff. The amplifier figures in R11, R19,
+R23, R24, R50 and R54 come from the signoff run of 24 December 2026 on the extracted bias. R62 to R70 come from one
+reviewer who had no part in the bias, given its requirements, the plan and a schematic sketch
+of the PTAT plus CTAT reference (MC1 of 2/8 um, MPC and MPD of 8/2 um, a 0.77 pF capacitor and
+a 0.42/8 um injection), who ran ngspice on it at the nine points, with mismatch, from zero
+supply, from forced states and with the loops broken; it did not run the sizes as built, a
+layout or extraction.
 "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
@@ -145,8 +151,10 @@ Findings
      - The gain and nonlinearity benches feed the extracted ``current_amplifier`` from the
        extracted bias cell at the same corner, temperature and seed, with the mirror
        connections of the LBF.
-     - Not built yet (the amplifier and the bias do not exist). Listed as
-       ``thera:row:amplifier_on_bias``.
+     - The gain, linearity, supply, compliance, step and trim benches take IBQ and IBP from the
+       bias cell (extracted, since it is drawn) at the same corner, temperature and seed; the
+       amplifier itself is still its schematic. The top gain on the bias reads 9.39 (ss 27 C) to 10.07 (ff -40 C) at nine
+       points.
    * - R12
      - A follower can only pass current downhill. The positive path of a switch ends below X,
        and a load held at 0.9 V takes no current from it: the valve then blocks instead of
@@ -238,8 +246,8 @@ Findings
      - An NMOS gate capacitor of 8/8 um (about 0.5 pF) on node N. Quiet transients of 10 us at
        the top of VC at tt 27, tt -40, ss -40, ss 125, ff -40 and ff 125 C then showed no
        ringing.
-     - The quiet transients above, run once outside CI. No step bench or loop-gain check exists
-       yet: ``thera:row:amplifier_stability``.
+     - ``amplifier_settling``: at the top of VC every step, flip and wake-up settles to 1 % in
+       at most 4.59 us (ss -40 C, VS low, input falling), with no ringing past the band. No loop-gain check exists.
    * - R20
      - With OUT at 0.5 V the output device runs in reverse at the cold corners, where VF sits
        at 0.50 to 0.64 V (-434 uA out at ss -40 C). Between OUT at 0.9 and 1.07 V the output at
@@ -273,16 +281,19 @@ Findings
        samples at tt 27 C need more. At ff 125 C the systematic offset is +1.16 uA at the top of
        VC and +1.85 uA at the bottom, where the output has the wrong sign from 0 to 1.85 uA.
      - high
-     - Open. Remove the systematic part (copy and mirror ratios), then make the trim bipolar.
-     - Not built yet: ``thera:row:amplifier_trim_range``.
+     - Closed for the repaired amplifier. ITRIM adds to or takes from the root diode's current,
+       which the loop carries linearly, so a bipolar source at the pin moves the offset either
+       way: +/-0.25 uA moves it by at least 249.6 nA (ss -40 C) referred to the input at nine points, with the
+       nonlinearity at the trim's ends at most 0.079 % (ss -40 C). The systematic offset is 2.54 nA (ff 125 C) at most.
+     - ``amplifier_trim_range``, ``amplifier_trim_nonlinearity``, ``amplifier_offset``.
    * - R24
      - The lower rail moves from 0.24 to 1.37 V over the corners, so the error amplifier's PMOS
        tail runs in triode at tt 27 C and carries 1 nA at ff 125 C. A step there settles in
        13.6 us against 0.5 to 0.9 us elsewhere.
      - medium
-     - Open. A complementary input pair, and a sizing check of the error amplifier's input
-       range.
-     - Not built yet: ``thera:row:amplifier_stability`` covers the step bench.
+     - Closed with the repaired amplifier, whose replica amplifier has a PMOS input held at
+       V(IBQ): at ff 125 C the steps at the top of VC settle in at most 2.59 us.
+     - ``amplifier_settling``.
    * - R25
      - The margins are thin: gain_min 0.189 against 0.2 at ff 125 C and gain_max 8.6 against 8
        at ff -40 C, on the schematic with ideal bias. The output is not current-limited: at 2 uA
@@ -403,13 +414,11 @@ Findings
        the amplifier's window of 1.0 to 1.5 uA, which is 1.5 to 1. The resistor sets the cold
        end at 1 uA, so the hot corners run over.
      - medium
-     - Open, see R37 to R39. A schematic sketch with nfet_01v8_lvt as the wide device of the
-       pair, so that the resistor carries a threshold difference of about 94 mV that hardly
-       moves with temperature, spread 1.53 to 1 over the nine points (tt 27 C 0.32 uA with
-       40 um of resistor). It was given to a reviewer, who found that it cannot hold the window
+     - Closed by R39 as built: the extracted bias gives 1.082 (ss 125 C) to 1.424 uA (ff 125 C)
+       at the nine points and 1.158 to 1.320 uA over 30 samples at tt, with a sigma of 3.0 to
+       3.7 % (``signoff sim`` of bias_dc and bias_power_up on the extracted bias, 24 December 2026). An lvt beta multiplier was sketched first and cannot hold the window
        (R38).
-     - ``bias_iq_min``, ``bias_iq_max`` and their mismatch rows in ``signoff/lbf.toml``; the
-       misses stand in ``signoff/pending`` with ``thera:review:bias_reference_spread``.
+     - ``bias_iq_min``, ``bias_iq_max`` and their mismatch rows.
 
    * - R37
      - The resistor's sheet resistance alone spans 2300 to 1700 ohm/sq, 1.35 to 1, of the
@@ -420,10 +429,9 @@ Findings
        ppm/K; whether ngspice applies it to the body was not settled (an earlier run saw only the
        heads move between 25 and 27 C).
      - high
-     - Open. Either the window is widened (the reviewer derived that 0.95 to 1.6 uA would cost
-       the amplifier about 1.2 uA with the design of R39, if its blocks scale with Iq), or the
-       reference is trimmed once at 27 C, which only helps a reference that is flat with
-       temperature.
+     - Still the largest part of the spread: the bias as built spans 1.32 to 1 over the nine
+       points, flat within 2 % over temperature at each corner, which leaves 8 % at the bottom
+       of the window and 5 % at the top. The window is not widened and no trim is built.
      - ``bias_iq_min`` and ``bias_iq_max`` at the specification's corners;
        ``thera:review:bias_reference_spread``.
    * - R38
@@ -443,9 +451,15 @@ Findings
        sinks (16/2 um) moved by 4 % between 0.8 and 1.4 V. It drew 2.96 uA at ff 125 C and
        started from zero supply at all nine points.
      - medium
-     - Proposed, not built: it needs its own review, a resistor of many segments and a MOS
-       capacitor of about 240 um2 in the generator, and IBP sinks of 4 um or longer.
-     - ``thera:review:bias_reference_spread``.
+     - Built, after its own review (R62 to R70). The CTAT core is MC1's VGS over R2 (0.35 x
+       160.6 um in 13 segments), held by the follower MC2 and fed back by MPD, with a 192 um2
+       NMOS capacitor on MC1's drain and a permanent injection of some tens of nanoamperes from
+       the PTAT mirror into it, so that it has no state without current. About one part of the
+       beta multiplier (R1 0.35 x 47.5 um) to four of the CTAT core are summed in the PMOS diode
+       PS. The resistors are drawn as chains of equal segments.
+     - ``bias_iq_min``, ``bias_iq_max``, their mismatch rows, ``bias_ip_min``, ``bias_ip_max``,
+       ``bias_supply_current`` (at most 4.25 uA) and ``bias_power_up`` (at most 0.006 %) on the
+       extracted bias.
    * - R40
      - The bias's doc comment gave the window's low end as the point where four times Iq no
        longer covers 2 uA, which happens only at 0.5 uA.
@@ -535,22 +549,25 @@ Findings
      - The amplifier lines of the budget did not hold as written.
      - medium
      - Built. The loop's quiescent current is one reference unit (IBQ and one 0.1 uA feed over
-       four units) times the resistor's twelve units over the replica stack's four, about
-       0.83 uA, and the top gain's spread over the
-       corners is the resistor's alone (R46, R51).
-     - ``amplifier_supply_current`` and ``amplifier_idle_supply_current`` at nine points on
-       ideal bias; on the extracted bias not yet (``thera:row:amplifier_on_bias``).
+       four units) times the resistor's twelve units over the replica stack's five, 0.6 of IBQ.
+       Four stack units left the idle amplifier at 6.67 uA on the bias at ff 125 C (1.42 uA into
+       IBQ); five, with the converter's current halved (R51), bring it to 5.55 uA, and six, which held 5.93 uA, took the nonlinearity with
+       mismatch to 2.0 %. On the bias the top gain no longer carries the resistor's spread (R46,
+       R51).
+     - ``amplifier_supply_current`` (at most 18.5 uA) and ``amplifier_idle_supply_current`` at nine
+       points on the extracted bias.
    * - R51
      - The steering pair made the gain an S-curve in VC that moved with the corner.
      - medium
      - Built as an amplifier that forces VC on the source of a follower over two res_xhigh_po
-       (R_d 123 um, R_b 26 um), R_b fed 0.1 uA from IBP, so I_R = (VC - R_b I_b) / (R_d + R_b)
-       above about 20 mV, and a floor of 1/32 of 0.1 uA below. This is a voltage-to-current
+       (R_d 246 um, R_b 52 um, doubled from 123 and 26 um with the replica halved to one unit
+       so that the converter draws half), R_b fed 0.1 uA from IBP, so
+       I_R = (VC - R_b I_b) / (R_d + R_b) above about 30 mV, and a floor of 1/64 of 0.1 uA below. This is a voltage-to-current
        converter referred to the bias's voltage R_b I_b rather than the plan's degenerated
        steering pair. The VC range is 0 to 0.5 V at every corner.
      - The prediction study (``doc/studies/gain_prediction.md``: the straight line within
        2.7 %, 2.1 % and 3.5 % of the predicted top gain at every VC point at tt, ss and ff,
-       27 C); ``gain_min`` (at most 0.141).
+       27 C, run on the sizes before the halving); ``gain_min`` (at most 0.127 on the bias).
    * - R52
      - The review sketch that held the rows took 7,690 um2 of gate area.
      - high
@@ -574,9 +591,12 @@ Findings
        and ff 125 C, and the enable wakes it in 201 to 407 us there (5.2 us at the top of VC at
        ss -40 C), because only the pair's few nanoamperes charge the mirror gates.
      - high
-     - Open. A standing current in each mirror input that cancels at OUT, and the disabled
-       mirror nodes held near their working level.
-     - Not built yet: ``thera:row:amplifier_stability``.
+     - Open. On the amplifier's own bias the bottom of VC settles in 44 to 87 us after the input steps and 163 to 406 us after
+       the enable's wake-up (406 us at ss -40 C). A standing
+       current in each mirror input that cancels at OUT, and the disabled mirror nodes held near
+       their working level, are the fix; at about 50 nA a mirror gate of some 3 pF still needs
+       about 11 us, so the output mirrors must shrink as well.
+     - ``amplifier_settling`` (missed, ``lbf:spec:amplifier_settling*``).
    * - R55
      - At ff 125 C the loaded pair device kept 85 mV at +/-1 uA against about 137 mV for weak
        inversion, and the output at +/-2 uA ran 6 to 8 % off the +/-1 uA line.
@@ -590,9 +610,10 @@ Findings
        ideal IBQ the top gain would run from 9.10 (ss -40 C) to 17.98 (ff 125 C); at IBQ of
        1.4 uA it falls to 7.95 at ss -40 C.
      - medium
-     - Open. The gain holds only with a bias current that goes as a voltage over the same kind
-       of resistor, as the plan's bias does.
-     - Not built yet: ``thera:review:resistor_temperature`` and ``thera:row:amplifier_on_bias``.
+     - Open in simulation. The bias as built gives IBQ as voltages over res_xhigh_po, so the
+       resistor's temperature coefficient cancels in the gain by design, but ngspice does not
+       apply the coefficient and no run shows the cancellation.
+     - ``thera:review:resistor_temperature``.
    * - R57
      - The top gain spread 11.20 to 15.27 over ten samples at tt -40 C (16.46 at ff 125 C), most
        of it from the replica's shifter feed and the 8 um2 converter mirror.
@@ -605,7 +626,7 @@ Findings
      - medium
      - Open. A resistor in series with the 0.5 pF on N was tried at 200 kOhm and made the cold
        corner worse; more follower current is the other way.
-     - Not built yet: ``thera:row:amplifier_stability``.
+     - ``amplifier_settling`` covers the steps; no pulse into VF is run.
    * - R59
      - At ss -40 C and -2 uA the copy amplifier's output CG sits at 8 mV, its sink at 8 mV; at
        ff 125 C and +2 uA it sits 128 mV under VDD. The copy still holds CU within 0.64 mV of
@@ -634,6 +655,69 @@ Findings
        converges without gmin stepping is the other way and is not tried yet.
      - The amplifier rows' run time in the CI log; the comparison was run once by hand and is
        not a test.
+   * - R62
+     - At -40 C the CTAT core had no headroom: MC2's drain-source voltage was 3 mV at ss -40 C
+       (saturation needs about 80 mV), its loop gain fell to 15.8 dB there against about 45 dB
+       elsewhere, and IBQ fell 2 % at a supply of 1.798 V (0.821 uA at 1.78 V).
+     - high
+     - MC1 and its copy became 8/2 um fingers, so that VGS sits near the threshold (0.57 V at
+       ss -40 C), and MPC and MPD 8/2 um, four fingers each. In the sketch of the built sizes
+       MC2 then keeps 138 mV at ss -40 C, and IBQ falls 1.9 % when the supply drops to 1.72 V.
+     - ``bias_iq_min`` at ss -40 C; the supply sweep was run once on the sketch and is no row.
+   * - R63
+     - The IBP sinks (2/8 um fingers) moved by up to 1.42 % between 0.8 and 1.4 V at their pin
+       (ss -40 C), against 1 %.
+     - high
+     - An 8/2 um upper device over each sink and over their diode, a self-cascode. The extracted
+       bias then holds 0.62 % at most (ff -40 C), and 1.07 % at a pin of 0.6 V.
+     - ``bias_ip_compliance``; ``ip_low_pin_pct`` is printed beside it.
+   * - R64
+     - The reviewer estimated the drawn bias at about 7,000 um2 against the plan's 3,500 um2.
+     - high
+     - Open. The bias as drawn is 7,212.8 um2. The channel generator gives every diffusion
+       column of the block its own x, so about 90 columns set a width of 193 um while the nfet
+       rows stand half empty. Fewer, wider fingers, a MIM capacitor over the block and rows
+       that share columns are the ways out.
+     - Not built yet: ``thera:area:bias``.
+   * - R65
+     - With 0.77 pF on B the CTAT loop had a phase margin of 48.8 to 50.2 degrees and a gain
+       margin of about 8.3 dB; without the capacitor it oscillated at 8 of the nine points.
+     - medium
+     - The capacitor grew to 192 um2 (about 1.5 pF); the reviewer's loop gain with a 14 x 14 um
+       capacitor read 67 degrees. The loop gain of the built cell was not run.
+     - ``bias_power_up`` at nine points; no loop-gain check exists.
+   * - R66
+     - The injection device MPI (0.42/8 um) carried 49 to 86 nA, 14 % of MC1's current, set
+       partly by its narrow-width threshold, and never turned off.
+     - medium
+     - MPI became 0.42/20 um and the sum was weighted again. It is kept on as part of the
+       design, not as a start-up device; ``bias_startup_off`` judges the beta multiplier's kick.
+       Its current in the built cell was not read out.
+     - ``bias_iq_min`` and ``bias_iq_max`` over temperature.
+   * - R67
+     - In the sketch the start-up pull-up and the PTAT part of the sum had the same name.
+     - low
+     - The generator names them MSP and MSUMP; LVS runs on every build.
+     - ``lvs`` of the bias.
+   * - R68
+     - The sketch's harness printed IBQ with the wrong sign and a supply with the IBQ currents
+       added, and used 0.9 V loads.
+     - low
+     - The figures in this review come from the project's benches (IBQ at 0.6 V, IBP at 1.1 V).
+     - ``bias_dc``.
+   * - R69
+     - Starting a bench from forced internal states with trapezoidal integration gave load
+       currents that swung at every time step.
+     - low
+     - The power-up bench starts from zero, where this was not seen. A bench that forces
+       states must use gear integration.
+     - Read, no bench forces states yet.
+   * - R70
+     - Mismatch at ff 125 C, outside the specification's samples at tt, took 6 of 30 samples
+       past a limit (IBP 0.792 uA, IBQ 1.547 uA) on the reviewed sizing.
+     - low
+     - Open; the rows sample at tt as the specification asks. Not rerun on the built sizes.
+     - No row.
 
 
 Rules for blocks not built yet

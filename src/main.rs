@@ -211,6 +211,16 @@ enum Measurement {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
+    /// Settling and overshoot of the amplifier's output after each event of its step_*.txt
+    Step {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
+    /// Offset shift that ITRIM reaches, and the nonlinearity at the trim ends, from trim_*.txt
+    Trim {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
 }
 
 fn run_folder(folder: &Option<PathBuf>) -> Result<PathBuf, String> {
@@ -316,6 +326,37 @@ fn measure_compliance(folder: &Path) -> Result<(), String> {
     println!("compliance_pct = {:.6}", r.compliance_pct);
     println!("compliance_worst_iin_ua = {:.6}", r.worst_input * 1e6);
     println!("compliance_span_ua = {:.6}", r.span * 1e6);
+    Ok(())
+}
+
+fn measure_step(folder: &Path) -> Result<(), String> {
+    let r = thera::spice::step::measure(folder)?;
+    println!("settle_us = {:.6}", r.settle * 1e6);
+    println!("overshoot_pct = {:.6}", r.overshoot_pct);
+    println!("unsettled_events = {}", r.moving().count());
+    for event in &r.events {
+        println!("settle_{}_us = {:.6}", event.name, event.settle * 1e6);
+    }
+    println!("slowest event: {}", r.settle_event);
+    println!("largest overshoot: {}", r.overshoot_event);
+    // An event still moving reports its window as its settling time.
+    for event in r.moving() {
+        println!("still moving at the end of its {:.0} us window: {}", event.window * 1e6, event.name);
+    }
+    Ok(())
+}
+
+fn measure_trim(folder: &Path) -> Result<(), String> {
+    let r = thera::spice::trim::measure(folder)?;
+    println!("trim_range_na = {:.6}", r.range * 1e9);
+    println!("trim_nonlinearity_pct = {:.6}", r.nonlinearity_pct);
+    for shift in &r.shifts {
+        let sign = if shift.vs_high { "high" } else { "low" };
+        let end = if shift.trim < 0.0 { "minus" } else { "plus" };
+        println!("trim_shift_{sign}_{end}_na = {:.6}", shift.shift * 1e9);
+    }
+    println!("trim_offset_high_na = {:.6}", r.offsets[0] * 1e9);
+    println!("trim_offset_low_na = {:.6}", r.offsets[1] * 1e9);
     Ok(())
 }
 
@@ -463,6 +504,12 @@ fn main() -> ExitCode {
         Command::Measure {
             what: Measurement::Compliance { folder },
         } => run_folder(folder).and_then(|f| measure_compliance(&f)),
+        Command::Measure {
+            what: Measurement::Step { folder },
+        } => run_folder(folder).and_then(|f| measure_step(&f)),
+        Command::Measure {
+            what: Measurement::Trim { folder },
+        } => run_folder(folder).and_then(|f| measure_trim(&f)),
         Command::Measure {
             what: Measurement::Route { folder, level },
         } => run_folder(folder).and_then(|f| measure_route(&f, *level)),

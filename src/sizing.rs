@@ -244,7 +244,7 @@ mod tests {
     use super::*;
 
     fn resistors() -> Extracted {
-        Extracted { converter: 703e3, bottom: 149e3 }
+        Extracted { converter: 1406e3, bottom: 298e3 }
     }
 
     #[test]

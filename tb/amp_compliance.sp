@@ -1,10 +1,9 @@
 * current_amplifier compliance bench: OUT swept from 0.5 V to 1.3 V at the top of VC, VS high,
 * with the input at -1, 0 and +1 uA
 
-* The bias currents come from ideal sources, as in the gain bench. thera measure compliance reads
+* IBQ and IBP come from the bias cell, as in the gain bench. thera measure compliance reads
 * the three sweeps.
 .param vc_level=0.5 input=0
-.param iq_bias=1u ip_bias=0.5u
 .options abstol=1e-14
 
 * signoff runs ngspice with ngbehavior=hsa, under which a dc sweep solves every point from a
@@ -19,8 +18,9 @@ a_continuation evt_in evt_out continuation_buffer
 
 vsupply vdd 0 {vdd}
 vbias vb 0 {vdd}
-ibq vb ibq {iq_bias}
-ibp ibp 0 {ip_bias}
+xbias vb 0 ibq ibqr ibp ibpr bias
+vqr ibqr 0 0.6
+vpr ibpr 0 1.1
 itrim 0 itrim 0
 vctl vc 0 {vc_level}
 vsign vs 0 {vdd}

@@ -1,9 +1,8 @@
 * current_amplifier linearity bench: five points of the VC range from 0 to 0.5 V, both signs of VS, enable high
 
-* The bias currents come from ideal sources on a supply of their own, so that a
-* supply figure is the cell's alone. Inside the LBF they come from the bias cell.
+* IBQ and IBP come from the bias cell, on a supply of its own so that a supply figure is
+* the amplifier's alone. Its other two outputs go to sources at the levels of an amplifier's pins.
 .param vc_level=0.5 vs_high=1
-.param iq_bias=1u ip_bias=0.5u
 .options abstol=1e-14
 
 * signoff runs ngspice with ngbehavior=hsa, under which a dc sweep solves every point from a
@@ -18,8 +17,9 @@ a_continuation evt_in evt_out continuation_buffer
 
 vsupply vdd 0 {vdd}
 vbias vb 0 {vdd}
-ibq vb ibq {iq_bias}
-ibp ibp 0 {ip_bias}
+xbias vb 0 ibq ibqr ibp ibpr bias
+vqr ibqr 0 0.6
+vpr ibpr 0 1.1
 itrim 0 itrim 0
 vctl vc 0 {vc_level}
 vsign vs 0 {vs_high*vdd}

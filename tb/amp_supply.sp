@@ -1,12 +1,11 @@
 * current_amplifier supply bench: the cell's own current from VDD at the top of VC, active and idle
 
-* The bias currents come from ideal sources on a supply of their own, so that the
-* figure is the cell's alone. The quiescent figure is taken at zero input, the
+* IBQ and IBP come from the bias cell on a supply of its own, so that the figure is the
+* amplifier's alone. The quiescent figure is taken at zero input, the
 * budget's condition, with the enable high; the idle figure with the enable low.
 * The largest current over a +/-1 uA sweep and over a +/-2 uA sweep is printed
 * beside them, with the output at +/-2 uA, which the LBF can ask for.
 .param vc_level=0.5 vs_high=1 en_high=1
-.param iq_bias=1u ip_bias=0.5u
 .options abstol=1e-14
 
 * signoff runs ngspice with ngbehavior=hsa, under which a dc sweep solves every point from a
@@ -21,8 +20,9 @@ a_continuation evt_in evt_out continuation_buffer
 
 vsupply vdd 0 {vdd}
 vbias vb 0 {vdd}
-ibq vb ibq {iq_bias}
-ibp ibp 0 {ip_bias}
+xbias vb 0 ibq ibqr ibp ibpr bias
+vqr ibqr 0 0.6
+vpr ibpr 0 1.1
 itrim 0 itrim 0
 vctl vc 0 {vc_level}
 vsign vs 0 {vs_high*vdd}

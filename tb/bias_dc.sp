@@ -33,5 +33,17 @@ echo "supply_ua = $&own"
 * The start-up's kick device is off once its gate (SU) sits below its source (NB).
 let kick = (v(xdut.nb) - v(xdut.su)) * 1000
 echo "kick_reverse_mv = $&kick"
+
+* IBPL with its pin swept from 0.6 to 1.4 V: the change at 0.8 and 1.4 V against its value at
+* 1.1 V, and at 0.6 V, where the amplifier's IBP diode sits at the cold corners
+dc vpl 0.6 1.4 0.1
+let ip = -i(vpl) * 1e6
+let ip_nominal = ip[5]
+let low = abs(ip[2] - ip_nominal) / ip_nominal * 100
+let high = abs(ip[8] - ip_nominal) / ip_nominal * 100
+let ip_shift = (low + high + abs(low - high)) / 2
+let ip_low = abs(ip[0] - ip_nominal) / ip_nominal * 100
+echo "ip_compliance_pct = $&ip_shift"
+echo "ip_low_pin_pct = $&ip_low"
 .endc
 .end

@@ -42,8 +42,8 @@ fn resistors_spread_with_their_corner() {
         sizing::extract(&folder, &PathBuf::from(&root), corner, 27.0, &cell).unwrap()
     };
     let (tt, ss, ff) = (run("tt"), run("ss"), run("ff"));
-    // 123 um of 0.35 um res_xhigh_po at 2 kOhm/sq is about 700 kOhm, heads aside
-    assert!(tt.converter > 600e3 && tt.converter < 1.2e6, "{tt:?}");
+    // 246 um of 0.35 um res_xhigh_po at 2 kOhm/sq is about 1.4 MOhm, heads aside
+    assert!(tt.converter > 1.2e6 && tt.converter < 2.4e6, "{tt:?}");
     // the specification pairs ss with high and ff with low resistance, +/-15 % of the sheet
     assert!(ss.converter > 1.1 * tt.converter && ff.converter < 0.9 * tt.converter, "{ss:?} {ff:?}");
     let report = sizing::check(&cell, &Inputs::standard(), &ss, "ss", 27.0).unwrap();

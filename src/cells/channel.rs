@@ -167,11 +167,15 @@ impl Item {
             span.1 = span.1.max(x);
         }
 
-        // the shared gate onto the diode's bar, and each dummy gate onto its outer column
+        // the shared gate onto the diode's bar, and each dummy gate onto its outer column; the bar
+        // reaches the gate contact where that lies past the diode's last drain
         for pin in gate_pins {
             if self.joined[pin.index] {
                 li_top(pin.x, gate_contact_y, bar_diode, &mut shapes);
                 geometry::mcon(&mut shapes, pin.x, bar_diode);
+                let span = spans.entry("diode").or_insert((pin.x, pin.x));
+                span.0 = span.0.min(pin.x);
+                span.1 = span.1.max(pin.x);
             } else {
                 let outer = if pin.index == 0 { column_x[0] } else { *column_x.last().unwrap() };
                 shapes.add(

@@ -41,6 +41,10 @@ pub struct CurrentAmplifier {
     pub lower: Mos,
     pub resistor_units: u32,
     /// Units of each device of the replica stack, which carries one reference unit's current.
+    /// Five against the loop's twelve, so that the loop idles at 0.6 of IBQ. With the bias at
+    /// 1.42 uA (ff 125 C) four let the idle amplifier draw 6.67 uA; six held 5.93 uA but took
+    /// the nonlinearity with mismatch from 0.83 to 2.0 % (ten samples, tt -40 C), because a
+    /// smaller loop current bends the copied current more.
     pub replica_stack_units: u32,
     /// PMOS follower that holds the copy's drain at IN.
     pub copy_follower: Mos,
@@ -66,7 +70,7 @@ pub struct CurrentAmplifier {
     pub amplifier_load_n: Mos,
     /// Follower of the VC converter, wide so that it needs little VGS at VC = 0.5 V.
     pub converter: Mos,
-    /// The floor that keeps a small gain at VC = 0: 1/32 of a 0.1 uA branch.
+    /// The floor that keeps a small gain at VC = 0: 1/64 of a 0.1 uA branch.
     pub floor_unit: Mos,
     pub floor_units: u32,
     /// Flipped follower that holds VF.
@@ -76,7 +80,9 @@ pub struct CurrentAmplifier {
     pub pass_gate: Mos,
     /// Pull-ups and pull-downs of the enable, 1 um long for little leakage at 125 C.
     pub pull: Mos,
-    /// VC over these two into the replica: I_R = (VC - R_b I_b) / (R_d + R_b).
+    /// VC over these two into the replica: I_R = (VC - R_b I_b) / (R_d + R_b). Long, so that the
+    /// converter and its mirror take half the current that a 123 um R_d took, with a replica
+    /// of one unit and a floor of 1/64 keeping the gains.
     pub converter_resistor: Resistor,
     pub bottom_resistor: Resistor,
     /// Lifts the cascode gate GQ2 about 0.2 V over the replica's gate, so that the pair keeps
@@ -96,14 +102,14 @@ impl CurrentAmplifier {
             core_units: 4,
             reference_units: 4,
             pair_units: 4,
-            replica_units: 2,
+            replica_units: 1,
             cascode: Mos::new(10_000, 500, 1),
             shifter: Mos::new(6000, 1000, 1),
             shifter_units: 8,
             upper: Mos::new(13_000, 250, 1),
             lower: Mos::new(13_000, 150, 1),
             resistor_units: 12,
-            replica_stack_units: 4,
+            replica_stack_units: 5,
             copy_follower: Mos::new(10_000, 150, 1),
             bias_unit: Mos::new(4000, 4000, 1),
             bias_units: 5,
@@ -121,14 +127,14 @@ impl CurrentAmplifier {
             amplifier_load_n: Mos::new(2000, 2000, 1),
             converter: Mos::new(20_000, 500, 1),
             floor_unit: Mos::new(1000, 2000, 1),
-            floor_units: 32,
+            floor_units: 64,
             follower: Mos::new(2000, 1000, 1),
             follower_shunt: Mos::new(20_000, 1000, 1),
             logic: Mos::new(420, 2000, 1),
             pass_gate: Mos::new(420, 150, 1),
             pull: Mos::new(420, 1000, 1),
-            converter_resistor: Resistor::new("D", "S", "SB", 350, 123_000),
-            bottom_resistor: Resistor::new("B", "SB", "VSS", 350, 26_000),
+            converter_resistor: Resistor::new("D", "S", "SB", 350, 246_000),
+            bottom_resistor: Resistor::new("B", "SB", "VSS", 350, 52_000),
             cascode_resistor: Resistor::new("Q", "GQ2", "GQ", 350, 250_000),
             follower_capacitor: Capacitor::new("N", "N", "VSS", 10_000, 25_000),
             replica_capacitor: Capacitor::new("Q", "GLQ", "VSS", 10_000, 25_000),
@@ -299,7 +305,7 @@ impl Schematic for CurrentAmplifier {
             Device::new("MVA2", P, self.amplifier_input_p, "VGA", "S", "VAT"),
             Device::new("MVL1", N, self.amplifier_load_n, "VAD", "VAD", "VSS"),
             Device::new("MVL2", N, self.amplifier_load_n, "VGA", "VAD", "VSS"),
-            Device::new("MVAT", P, u(bias, 2), "VAT", "IBP", "VDD"),
+            Device::new("MVAT", P, bias, "VAT", "IBP", "VDD"),
             Device::new("MA", N, self.converter, "DA", "VGA", "S"),
             Device::new("MSBS", P, bias, "SB", "IBP", "VDD"),
             Device::new("MPR", P, u(bias, 2), "DA", "DA", "VDD"),

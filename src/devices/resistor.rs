@@ -125,6 +125,59 @@ pub fn draw(resistor: &Resistor) -> Result<ResistorLayout, String> {
     Ok(ResistorLayout { shapes, first: heads[0], second: heads[1] })
 }
 
+/// Space between the bodies of a chain's segments: the p+ implants, 0.11 um past each body, must
+/// keep 0.38 um apart (psdm.1), which also clears poly.9's 0.48 um.
+const CHAIN_GAP: i64 = 620;
+
+/// A long resistor from `first` to `second` as `segments` equal segments in series, nodes
+/// NAME_1 to NAME_(segments - 1) between them. An odd count puts both ends on opposite corners of
+/// the drawn chain.
+pub fn chain(name: &str, first: &str, second: &str, width: i64, segment_length: i64, segments: usize) -> Vec<Resistor> {
+    let node = |k: usize| match k {
+        0 => first.to_string(),
+        k if k == segments => second.to_string(),
+        k => format!("{name}_{k}"),
+    };
+    (0..segments)
+        .map(|k| Resistor::new(&format!("{name}{k}"), &node(k), &node(k + 1), width, segment_length))
+        .collect()
+}
+
+/// A drawn chain: the segments side by side from x = 0, joined head to head on met1, the first
+/// at its upper head and the last at its lower head.
+#[derive(Clone, Debug)]
+pub struct ChainLayout {
+    pub shapes: Shapes,
+    pub first: Rect,
+    pub last: Rect,
+}
+
+pub fn draw_chain(segments: &[Resistor]) -> Result<ChainLayout, String> {
+    if segments.len() % 2 == 0 {
+        return Err(format!("a chain of {} segments has both ends on one side", segments.len()));
+    }
+    let mut shapes = Shapes::new();
+    let mut heads = Vec::new();
+    let mut x = 0;
+    for segment in segments {
+        if (segment.width, segment.length) != (segments[0].width, segments[0].length) {
+            return Err(format!("resistor {}: a chain's segments must be equal", segment.name));
+        }
+        let mut drawn = draw(segment)?;
+        drawn.shapes.shift(x, 0);
+        shapes.extend(drawn.shapes);
+        heads.push((drawn.first.shift(x, 0), drawn.second.shift(x, 0)));
+        x += segment.width + CHAIN_GAP;
+    }
+
+    // lower heads join 0-1, 2-3, ..., upper heads 1-2, 3-4, ...
+    for k in 0..segments.len() - 1 {
+        let (left, right) = if k % 2 == 0 { (heads[k].0, heads[k + 1].0) } else { (heads[k].1, heads[k + 1].1) };
+        shapes.add(pdk::MET1, Rect::new(left.x0, left.y0, right.x1, left.y1));
+    }
+    Ok(ChainLayout { shapes, first: heads[0].1, last: heads[segments.len() - 1].0 })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -160,5 +213,30 @@ mod tests {
         assert!(urpm.width() >= URPM_WIDTH);
         assert_eq!(drawn.first.y1, 0);
         assert_eq!(drawn.second.y0, 10_000);
+    }
+
+    #[test]
+    fn a_chain_runs_from_first_to_second_through_its_own_nodes() {
+        let segments = chain("C", "A", "VSS", 350, 14_300, 3);
+        let lines: Vec<String> = segments.iter().map(|r| r.spice()).collect();
+        assert_eq!(
+            lines,
+            [
+                "XRC0 A C_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.3",
+                "XRC1 C_1 C_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.3",
+                "XRC2 C_2 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.3",
+            ]
+        );
+    }
+
+    #[test]
+    fn a_drawn_chain_has_its_ends_on_opposite_corners() {
+        let drawn = draw_chain(&chain("C", "A", "B", 350, 10_000, 5)).unwrap();
+        assert_eq!(drawn.first.y0, 10_000);
+        assert_eq!(drawn.last.y1, 0);
+        assert_eq!(drawn.first.x0, 0);
+        assert_eq!(drawn.last.x0, 4 * (350 + CHAIN_GAP));
+        assert_eq!(drawn.shapes.on(pdk::POLYRES).count(), 5);
+        assert!(draw_chain(&chain("C", "A", "B", 350, 10_000, 4)).is_err());
     }
 }

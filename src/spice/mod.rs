@@ -7,9 +7,11 @@ pub mod power_up;
 pub mod route;
 pub mod run;
 pub mod sign;
+pub mod step;
 pub mod summary;
 pub mod supply;
 pub mod table;
+pub mod trim;
 
 pub use figures::Figures;
 pub use run::{Ngspice, RunError};

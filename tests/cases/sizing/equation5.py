@@ -6,12 +6,12 @@ import numpy as np
 
 # the bias the benches give and the converter's two resistors at one corner
 iq, ip = 1.0e-6, 0.5e-6
-converter, bottom = 903.5e3, 190.2e3
+converter, bottom = 1807.0e3, 380.4e3
 vc = 0.5
 
 # counts of units in the cell
-bias_units, reference_units, pair_units, replica_units = 5, 4, 4, 2
-mirror_in, mirror_out, floor_units = 2, 32, 32
+bias_units, reference_units, pair_units, replica_units = 5, 4, 4, 1
+mirror_in, mirror_out, floor_units = 2, 32, 64
 
 unit = ip / bias_units
 reference = iq + unit

@@ -1,0 +1,77 @@
+* current_amplifier trim bench at tt 27 C (written by generate.py from tb/amp_trim.sp)
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
+.temp 27
+.param vdd=1.8
+.include "../../../build/spice/current_amplifier.spice"
+.include "../../../build/spice/bias.spice"
+* current_amplifier trim bench: input sweeps at the top of VC, both signs of VS, with ITRIM at -0.25, 0 and +0.25 uA
+
+* IBQ and IBP come from the bias cell, on a supply of its own.
+* The ITRIM source stands for a bipolar trim DAC. A positive level is pushed into the pin.
+.param vc_level=0.5 vs_high=1 trim=0
+.options abstol=1e-14
+
+* signoff runs ngspice with ngbehavior=hsa, under which a dc sweep solves every point from a
+* cold start (ngspice-45, dctrcurv.c); this amplifier then needs gmin stepping at each point,
+* some 0.6 s a point. A circuit holding an event-driven instance takes the other path of the
+* same routine: each point starts from the last solution, and falls back to the full
+* operating-point ladder only if that fails. The buffer below is that instance; it is joined
+* to no node of the circuit. On the linearity bench at tt -40 C without mismatch, at the top of
+* VC and both signs, the two paths agreed within 5.4 pA on a 12 uA output (design review, R61).
+a_continuation evt_in evt_out continuation_buffer
+.model continuation_buffer d_buffer
+
+vsupply vdd 0 {vdd}
+vbias vb 0 {vdd}
+xbias vb 0 ibq ibqr ibp ibpr bias
+vqr ibqr 0 0.6
+vpr ibpr 0 1.1
+itrim 0 itrim {trim}
+vctl vc 0 {vc_level}
+vsign vs 0 {vs_high*vdd}
+ven en 0 {vdd}
+
+* The input current is sensed; the output is held at mid-rail.
+iin 0 inx 0
+vsense inx in 0
+vout out 0 {vdd/2}
+
+xdut vdd 0 in out vc vs en ibq ibp itrim current_amplifier
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach sign 1 0
+  foreach level -0.25u 0 0.25u
+    alterparam vs_high = $sign
+    alterparam trim = $level
+    reset
+    dc iin -1u 1u 20n
+    let iin = i(vsense)
+    let iout = -i(vout)
+    let itrim = iin * 0 + $level
+    wrdata trim_{$sign}_{$level}.txt iin iout itrim vc vs vdd
+    destroy $curplot
+  end
+end
+quit
+.endc
+.end

@@ -17,8 +17,8 @@ Built so far:
 |---|---|
 | `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction. Its followers feed diode-connected mirrors whose outputs are the terminals (OUTP sinks the positive part of the input, OUTN sources the negative part). Own rows on the extracted switch for sign resolution, routed-current error, wrong-sign current and supply current, with the terminals at 0.9 V and 0.5 V |
 | `current_switch_mirror` | The rival switch of the plan's comparison: the same decision core with self-cascode NMOS and PMOS mirrors sized for the area budget instead of for the routed error. Drawn, checked and extracted like the feedback switch, with the same rows. `doc/studies/switch_variants.md` compares the two over 40 mismatch seeds |
-| `bias` | A beta multiplier on an own-drawn res_xhigh_po resistor (7.2 um of the 0.35 um width), with a start-up branch and typed outputs (name, source or sink, ratio): IBQL and IBQR source the amplifiers' Iq, IBPL and IBPR sink their tail currents. Drawn, checked and extracted. Own rows on the extracted bias for the output currents (with mismatch), its own supply current and power-up from zero supply; the reference spreads further over the corners than the amplifier accepts (review finding R36) |
-| `current_amplifier` | Schematic only, about 2,650 um2 of gate area. A translinear loop in weak inversion with its copies held at the drain voltage of the devices they copy, NMOS level shifters with their bulk on their source, a cascoded pair referred to a replica that a resistor-degenerated VC converter feeds, 1:16 cascoded unit mirrors and an enable pin. The locked gain and nonlinearity rows and own rows for supply, idle supply, the top gain in every mismatch sample, offset and output compliance run on the schematic at nine points |
+| `bias` | The sum of a beta multiplier (PTAT) and a VGS over R core (CTAT), weighted so that the temperature slopes cancel, on own-drawn res_xhigh_po chains (0.35 um wide, 47.5 and 160.6 um in equal segments), with a start-up branch and typed outputs (name, source or sink, ratio): IBQL and IBQR source the amplifiers' Iq, IBPL and IBPR sink their tail currents through self-cascodes. Drawn, checked and extracted. Own rows on the extracted bias for the output currents (with mismatch), their window of 1.0 to 1.5 uA, its own supply current, the IBP sinks' compliance and power-up from zero supply; its area (7,213 um2) is twice the plan's |
+| `current_amplifier` | Schematic only, about 2,680 um2 of gate area. A translinear loop in weak inversion with its copies held at the drain voltage of the devices they copy, NMOS level shifters with their bulk on their source, a cascoded pair referred to a replica that a resistor-degenerated VC converter feeds, 1:16 cascoded unit mirrors and an enable pin. The locked gain and nonlinearity rows and own rows for supply, idle supply, the top gain in every mismatch sample, offset, output compliance, settling after steps and the bipolar trim's range run on the schematic at nine points, with IBQ and IBP from the extracted bias; settling misses at the bottom of VC |
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
 

@@ -7,19 +7,26 @@ Function Generators" in its single-rail, weak-inversion form, as `thera` evaluat
     A = N (W_O / W_R) (I_R / I_ref)
 
 N is the output mirror ratio (32 units over 2), W_O / W_R the pair's four core units over the
-replica's two, and I_ref the reference diode's current, IBQ plus one 0.1 uA shifter feed. I_R is
+replica's one, and I_ref the reference diode's current, IBQ plus one 0.1 uA shifter feed. I_R is
 the replica current that VC sets: VC is forced on the top of R_d, whose bottom sits on R_b fed
 one 0.1 uA unit, so
 
-    I_R = max(0, VC - R_b I_b) / (R_d + R_b) + I_b / 32
+    I_R = max(0, VC - R_b I_b) / (R_d + R_b) + I_b / 64
 
-where the last term is the floor that keeps a small gain at VC = 0. The only figures that the
+where the last term (1/32 of a unit in the run below) is the floor that keeps a small gain at VC = 0. The only figures that the
 model takes from the kit are R_d and R_b, which `thera` measures in a single-resistor ngspice run
 at the corner, with the resistor corner that the specification pairs with it. The gain is then a
 straight line in VC above about 20 mV, and it moves with the corner only through the resistors
 (ss pairs with high resistance, ff with low).
 
 ## Figures
+
+The figures below were run on the amplifier as it stood before it moved onto its own bias: a
+replica of two units, R_d of 123 um, R_b of 26 um, a floor of 1/32 and a replica stack of four
+units. The amplifier now has a replica of one unit, R_d of 246 um, R_b of 52 um, a floor of 1/64
+and a replica stack of five. The model gives the same gains for both but for R_b, which now drops
+twice the voltage, so the predicted top gain is about 3 % lower; the study has not been run again
+on the new sizes.
 
 All figures below are at 27 C on the schematic, with ideal bias currents (1 uA into IBQ and
 0.5 uA out of IBP), VS high and the enable high. The simulated figure is the least-squares slope

@@ -48,3 +48,19 @@ python3 -c "xs = [round(-1 + 0.1 * k, 10) for k in range(21)]; print([round(min(
 `numpy_error.py` evaluates a `thera fit` settings file on a dense grid with numpy alone, from the
 knots and weights and again from the cells' IKNOT, IPEAK, AL, AR and WSIGN, and
 `tests/fit_cases.rs` runs it on a fresh fit of the sine with four segments.
+
+`amplifier_step` is one run of `tb/amp_step.sp` on the schematics of `current_amplifier` and
+`bias` at tt 27 C. `generate.py` writes `deck.sp`, the bench behind the model lines of `thera
+header tt`, 27 C, a 1.8 V supply and includes of `build/spice/current_amplifier.spice` and
+`build/spice/bias.spice`, and `.spiceinit`, the start-up lines that signoff gives ngspice for
+sky130 (run it from the project root after `make cells`; `generate.py CORNER TEMP FOLDER` writes
+the same deck for another point). `ngspice -b deck.sp` in the folder writes the sixteen
+`step_*.txt` tables, and `thin.py` keeps the first 20 rows of each, every eighth row after them
+and the last, so that the case stays small. The tables here were written with the amplifier of
+six replica-stack units and two replica units and then thinned; `numpy_reading.py` reads them with numpy alone and printed
+`numpy_reading.txt` (run as `python3 numpy_reading.py > numpy_reading.txt` in the folder with
+the project's venv on the path), and `tests/step_cases.rs` checks that `thera measure step`
+agrees with it to 1e-9 relative, event by event.
+
+`amplifier_trim` is made in the same way from `tb/amp_trim.sp`: six `trim_*.txt` sweeps at tt
+27 C, read by `numpy_reading.py` into `numpy_reading.txt` and compared in `tests/trim_cases.rs`.
