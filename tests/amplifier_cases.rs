@@ -276,7 +276,7 @@ fn offsets_take_the_larger_in_either_order_and_level() {
 
 #[test]
 fn offset_interpolates_between_the_points_around_zero() {
-    // By hand: the chord of 2e5 x^2 from -0.1 uA to +0.3 uA crosses zero input at
+    // The chord of 2e5 x^2 from -0.1 uA to +0.3 uA crosses zero input at
     // 2e5 * 0.1e-6 * 0.3e-6 = 6 nA, which with the 10 nA offset of the line makes 16 nA.
     let iin: Vec<f64> = [-1.0, -0.75, -0.5, -0.25, -0.1, 0.3, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
         .iter()

@@ -58,6 +58,8 @@ pub struct Sweep {
     pub vc: f64,
     pub vs_high: bool,
     pub slope: f64,
+    /// Output of the least-squares line at zero input, in amperes.
+    pub intercept: f64,
     pub nonlinearity_pct: f64,
     /// Output at zero input, in amperes.
     pub zero_output: f64,
@@ -168,6 +170,7 @@ pub fn read_sweep(table: &Table, source: &str) -> Result<Sweep, String> {
             vc,
             vs_high,
             slope: line.slope,
+            intercept: line.intercept,
             nonlinearity_pct: 100.0 * deviation / span,
             zero_output,
         })
@@ -299,7 +302,7 @@ mod tests {
     }
 
     fn sweep(vc: f64, vs_high: bool, slope: f64, nonlinearity_pct: f64) -> Sweep {
-        Sweep { source: format!("vc{vc}-{vs_high}"), vc, vs_high, slope, nonlinearity_pct, zero_output: 1e-8 }
+        Sweep { source: format!("vc{vc}-{vs_high}"), vc, vs_high, slope, intercept: 1e-8, nonlinearity_pct, zero_output: 1e-8 }
     }
 
     #[test]
@@ -435,7 +438,7 @@ mod tests {
 
     #[test]
     fn zero_output_between_two_points() {
-        // by hand: the chord from (-1, 2) to (3, 10) crosses zero input at 4
+        // the chord from (-1, 2) to (3, 10) crosses zero input at 4
         let y = output_at_zero(&[-2.0, -1.0, 3.0, 4.0], &[0.0, 2.0, 10.0, 7.0]).unwrap();
         assert!(close(y, 4.0), "{y}");
     }

@@ -3,7 +3,7 @@
 
 use std::path::Path;
 
-use super::amplifier::{self, SAME_VOLTAGE, Sweep, fit_line};
+use super::amplifier::{self, SAME_VOLTAGE, Sweep};
 use super::table::Table;
 
 /// The ITRIM levels of the bench, in amperes into the pin, in rising order.
@@ -33,11 +33,11 @@ pub fn read_sweep(table: &Table, source: &str) -> Result<TrimSweep, String> {
         if highest - lowest > HELD_SPREAD {
             return Err(format!("ITRIM moves from {lowest:e} A to {highest:e} A, so it is not held"));
         }
-        let line = fit_line(&table.column("iin")?, &table.column("iout")?)?;
-        if line.slope == 0.0 {
+        if sweep.slope == 0.0 {
             return Err("a slope of zero leaves the offset without an input value".into());
         }
-        Ok(TrimSweep { sweep: sweep.clone(), trim: (lowest + highest) / 2.0, offset: -line.intercept / line.slope })
+        let offset = -sweep.intercept / sweep.slope;
+        Ok(TrimSweep { sweep: sweep.clone(), trim: (lowest + highest) / 2.0, offset })
     };
     read().map_err(|e| format!("{source}: {e}"))
 }

@@ -1,32 +1,16 @@
 #!/usr/bin/env python3
-"""Writes deck.sp and .spiceinit: tb/amp_trim.sp on the schematics of current_amplifier and
-bias at one corner and temperature (tt 27 C into this folder by default). Run from the project
-root after `make cells`, then `ngspice -b deck.sp` in the folder.
+"""Writes deck.sp and .spiceinit: tb/amp_trim.sp through ../bench_deck.py (tt 27 C into this folder
+by default). Run from the project root after `make cells`, then `ngspice -b deck.sp` in the folder.
 
     python3 tests/cases/amplifier_trim/generate.py [CORNER TEMP FOLDER]
 """
 
 import os
-import subprocess
 import sys
 
-BENCH = "tb/amp_trim.sp"
-NETLISTS = ["build/spice/current_amplifier.spice", "build/spice/bias.spice"]
-# signoff's ngspice start-up lines for sky130
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+here = os.path.dirname(os.path.relpath(__file__))
+sys.path.insert(0, os.path.dirname(here))
+import bench_deck  # noqa: E402
 
-corner, temp, folder = sys.argv[1:4] if len(sys.argv) > 1 else ("tt", "27", os.path.dirname(os.path.relpath(__file__)))
-os.makedirs(folder, exist_ok=True)
-models = subprocess.run(["build/bin/thera", "header", corner], check=True, capture_output=True, text=True).stdout
-bench = open(BENCH).read().splitlines()
-
-deck = [
-    f"* current_amplifier trim bench at {corner} {temp} C (written by generate.py from {BENCH})",
-    models.rstrip("\n"),
-    f".temp {temp}",
-    ".param vdd=1.8",
-] + [f'.include "{os.path.relpath(netlist, folder)}"' for netlist in NETLISTS] + bench
-with open(os.path.join(folder, "deck.sp"), "w") as f:
-    f.write("\n".join(deck) + "\n")
-with open(os.path.join(folder, ".spiceinit"), "w") as f:
-    f.write("\n".join(SPICEINIT) + "\n")
+corner, temp, folder = sys.argv[1:4] if len(sys.argv) > 1 else ("tt", "27", here)
+bench_deck.write("tb/amp_trim.sp", "trim", corner, temp, folder)

@@ -50,7 +50,7 @@ knots and weights and again from the cells' IKNOT, IPEAK, AL, AR and WSIGN, and
 `tests/fit_cases.rs` runs it on a fresh fit of the sine with four segments.
 
 `amplifier_step` is one run of `tb/amp_step.sp` on the schematics of `current_amplifier` and
-`bias` at tt 27 C. `generate.py` writes `deck.sp`, the bench behind the model lines of `thera
+`bias` at tt 27 C. `generate.py` (through `tests/cases/bench_deck.py`, which the trim case shares) writes `deck.sp`, the bench behind the model lines of `thera
 header tt`, 27 C, a 1.8 V supply and includes of `build/spice/current_amplifier.spice` and
 `build/spice/bias.spice`, and `.spiceinit`, the start-up lines that signoff gives ngspice for
 sky130 (run it from the project root after `make cells`; `generate.py CORNER TEMP FOLDER` writes
