@@ -32,6 +32,11 @@ of the PTAT plus CTAT reference (MC1 of 2/8 um, MPC and MPD of 8/2 um, a 0.77 pF
 a 0.42/8 um injection), who ran ngspice on it at the nine points, with mismatch, from zero
 supply, from forced states and with the loops broken; it did not run the sizes as built, a
 layout or extraction.
+R71 to R75 and R79 to R81 were found while the LBF cell was built on its schematic. R76 to R78 come from one
+reviewer who had no part in the cell, given the requirements, the plan and the cell's netlists
+with the builders' deviations from the plan, who ran ngspice on the schematics at tt, ss and ff,
+from zero supply and with five mismatch seeds at tt 27 C; it did not run the sign bench's
+steps, the sf and fs crossings, mismatch at other corners, extraction or the calibration.
 "Not built yet" means that the
 covering test does not exist yet; each such case also stands in ``signoff/pending``.
 
@@ -91,7 +96,7 @@ Findings
      - The gain rows on the schematic of ``current_amplifier`` at nine points (met), the fault
        ``output_pair_w_halved`` (caught by ``gain_max``), and the project row
        ``amplifier_supply_current`` (met on the schematic, see R18). The plan dropped the
-       current limit (R48); the waste beyond +/-1 uA is bounded in S1 and S2 (not built).
+       current limit (R48); the waste beyond +/-1 uA is bounded by the limits of S1 and S2.
    * - R5
      - With the follower gates tied to a fixed bias, DC sweeps still flip VS within picoamps, so
        a DC-only bench cannot see the feedback.
@@ -182,10 +187,14 @@ Findings
      - high
      - S1 and S2 have no mirrors of their own. VS steers the active side's follower current into
        one shared output mirror and the other side's into a dump diode.
-     - Not built yet: the LBF bench that reads the output on both sides of the knot in 1 nA
-       steps with mismatch, and the breakpoint row. Listed as ``thera:row:knot_continuity``.
-       The decision core of ``current_switch_feedback`` is its own part (``DecisionCore``), so
-       that S1 and S2 can take it without the mirrors.
+     - Built: ``output_switch`` steers both rectifiers through four switches into one mirror
+       and a dump of the same size, and S1 and S2 (``rectifier``) take the switch's
+       ``DecisionCore`` without mirrors. ``lbf_knot_continuity`` (ten samples) and its nominal
+       row read the output in steps of 1 nA or less on both sides of the knot at IPEAK of 1
+       and 2 uA and
+       judge the part of the step that scales with IPEAK, over the sum of both slopes, against
+       the breakpoint row's 20 nA; the offsets' part, which the trims take out, is printed. The
+       breakpoint row itself is not built yet.
    * - R14
      - The NMOS diode lifts the PMOS follower's drain to about 0.65 V at full scale, so X
        climbs further above the trip point and the step back from +2 uA takes longer at sf
@@ -201,16 +210,17 @@ Findings
        1.79 V.
      - medium
      - The shared output mirror is cascoded, and WSIGN switches the cascodes.
-     - Not built yet: an LBF row sweeping IOUTP and IOUTN from 0.5 V to VDD. Listed as
-       ``thera:row:output_compliance``.
+     - ``lbf_output_compliance``: IOUTP and IOUTN, each swept from 0.5 V to VDD at about
+       1.8 uA, within 1 % of their value at VDD/2 (R74).
    * - R16
      - The S0 cell used as S1, with its OUTN returned to VSS, drew 12.0 uA at -6 uA, so S1 and
        S2 would draw their discarded current twice.
      - medium
      - The NMOS follower drains of S1 and S2 are tied to VDD, and the signal line is recounted
        with the amplifier output limited at 12 uA.
-     - Not built yet: the LBF supply row with both VC at the top, IPEAK at 2 uA and ``|e|`` at
-       2 uA, which stands under ``lbf:spec:supply_current*``.
+     - ``supply_current`` on the LBF's schematic, with both VC at the top, IPEAK at 2 uA and
+       ``|e|`` reaching 2 uA. Each rectifier's NMOS follower is fed through a PMOS limit of four
+       units of the LBF's PMOS line (about 1.1 uA at tt 27 C).
    * - R17
      - pfet_01v8 of 0.15 um needs 0.78 V at 1 uA at ss -40 C even at W = 24 um, so two resistor
        diodes in series leave a pass device at most about 0.24 V, and the resistor runs in weak
@@ -529,22 +539,31 @@ Findings
      - The switch terminals sit at the amplifier input's level, up to 1.6 V, not at 0.5 to
        0.9 V.
      - medium
-     - Belongs to the LBF step.
-     - Not built yet: ``thera:row:switch_route_high_level``. The repaired amplifier's IN sits at
-       0.90 V (ss -40 C) to 1.34 V (ff 125 C) at zero input.
+     - The switch's routed-error reading also runs with both terminals at 1.6 V, and the LBF
+       reads its slopes in place (``lbf_slope_error``), where the calibration takes out the
+       level's gain error.
+     - ``switch_route_error_high`` (ten samples) and ``switch_route_error_high_nominal`` on the
+       extracted switch. The repaired amplifier's IN sits at 0.90 V (ss -40 C) to 1.34 V
+       (ff 125 C) at zero input.
    * - R48
      - An output limit at 12 uA clipped the amplifier inside its linear range.
      - high
      - The amplifier has no limit: at +/-2 uA its output reaches about +/-22 to +/-29 uA
-       (``amplifier_supply`` prints it), and the waste is to be bounded in S1 and S2.
-     - ``nonlinearity`` over +/-1 uA at gains up to 14.6; the LBF part is not built yet
-       (``thera:cell:lbf``).
+       (``amplifier_supply`` prints it), and S1 and S2 bound the waste: each NMOS follower's
+       drain is fed through a PMOS limit of about 1.1 uA, past which X falls and that side's
+       amplifier leaves its compliance while its side's output is zero.
+     - ``nonlinearity`` over +/-1 uA at gains up to 14.6; in the LBF, the waste is bounded by
+       the rectifiers' limits (``supply_current``), and ``lbf_foot_error`` finds each foot at
+       IPEAK over the gain with ``e`` swept over +/-2 uA at the top and the bottom of VC.
    * - R49
      - One VS pin could not both set the sign and turn the idle amplifier down.
      - high
      - Built. An enable pin EN beside VS; every amplifier bench runs with EN high at both VS
        signs, and the idle supply with EN low.
-     - ``amplifier_idle_supply_current``; the LBF sweeps are not built yet.
+     - ``amplifier_idle_supply_current``; in the LBF the right amplifier's EN is VS and the
+       left one's VSB (both sign pins are on VSB, R72), and ``lbf_foot_error`` and
+       ``lbf_tail`` judge each foot on its own side with ``e`` over +/-2 uA at the top and the
+       bottom of VC.
    * - R50
      - The amplifier lines of the budget did not hold as written.
      - medium
@@ -555,7 +574,10 @@ Findings
        mismatch to 2.0 %. On the bias the top gain no longer carries the resistor's spread (R46,
        R51).
      - ``amplifier_supply_current`` (at most 18.5 uA) and ``amplifier_idle_supply_current`` at nine
-       points on the extracted bias.
+       points on the extracted bias; ``supply_current`` on the LBF. The LBF's own devices (the
+       fold's two I0 sources, the PB line, IPEAK's PMOS diode and copies, the cascodes' bias and
+       the VSB inverter) drew 11.0 uA of 38.6 uA at the supply's worst point at tt 27 C, over the
+       plan's 8 uA line for input copies (``tests/cases/lbf_supply_sum``).
    * - R51
      - The steering pair made the gain an S-curve in VC that moved with the corner.
      - medium
@@ -719,6 +741,120 @@ Findings
      - Open; the rows sample at tt as the specification asks. Not rerun on the built sizes.
      - No row.
 
+   * - R71
+     - IKNOT reaches S0's node X through a mirror fold, whose offset puts the knot 1.2 nA from
+       IKNOT at tt 27 C without mismatch and -53 to +72 nA away over the ten samples at -40, 27 and 125 C (signoff run of 24 December
+       2026). A
+       sign bench that judged VS against IIN less IKNOT read 1.05 nA at tt 27 C, the fold's
+       offset and not the decision.
+     - medium
+     - The calibration sets IKNOT, so the knot's offset is a breakpoint error. The sign bench
+       finds the knot that the cell shows (the mean of the IIN at which VS crosses mid-rail in
+       an upward and a downward sweep at the top of VC) and judges VS against it; it prints the offset as ``knot_offset_na``.
+       The transfer bench's knot row judges the offset without mismatch.
+     - ``sign_resolution`` (ten samples) and ``sign_resolution_nominal``; ``lbf_knot_error``.
+   * - R72
+     - The plan puts both amplifiers' sign pins on VS. With this amplifier a high sign pin makes
+       OUT sink what IN takes in, and S0 sources ``|e|`` into the left amplifier and sinks it
+       from the right one, so on VS both would source ``A*|e|`` into their rectifier.
+     - high
+     - Both sign pins take VSB, from an inverter in the LBF. The enables stay as the plan has
+       them (the right one on VS, the left one on VSB).
+     - ``lbf_slope_error`` and ``lbf_foot_error`` on both sides of the transfer sweeps, and the
+       hand evaluation in ``tests/transfer_cases.rs``.
+   * - R73
+     - The fold's two devices on X carry about 1.6 uA each, and X rises by some 0.3 V once S0
+       passes a positive input. With plain copies the fold took up to 22 nA of a 100 nA input at
+       tt -40 C, and the right side's slope near the knot read 6.0 to 6.7 against 9.4 to 9.7 on
+       the left at -40 C (knot sweeps without mismatch). IPEAK's plain copies put the peak 5 %
+       high at 50 nA at tt 27 C.
+     - high
+     - Every device of the fold and of IPEAK's mirrors has a cascode, with gates on VCN and VCP
+       from a small branch off the PMOS line. At tt -40 C the fold then moved by 0.8 nA from 0 to
+       100 nA of input.
+     - ``lbf_slope_error``, ``lbf_peak_error`` and the knot rows at nine points.
+   * - R74
+     - The output stage's first self-cascodes (6/1 um over 4/8 um) moved the output 2.05 % from
+       VDD/2 to VDD at 1.8 uA, tt 27 C.
+     - medium
+     - Upper devices of 2 x 24/4 um over lower devices of 2 x 4/16 um (0.49 % at tt 27 C). They
+       take more area than the output stage's 800 um2 line.
+     - ``lbf_output_compliance``.
+   * - R75
+     - Under signoff's hsa mode, each dc point where S0, S1 or S2 changes state, or where a
+       sweep starts from a far state, falls back to the full operating-point ladder, some 5 to
+       20 s on the LBF. A sign bench that swept from full scale at the top of VC took 5.5 min
+       a run at tt 27 C, and the first transfer bench 8 min.
+     - low
+     - The benches sweep only where they read, the sign sweeps run at VC = 0.05 V (gains near
+       1, where S1 and S2 keep their state; at VC = 0 some samples found no operating point),
+       the six steps of the sign bench share one transient, and the reference amplifier's
+       settings are walked in one sweep. KLU is the solver.
+     - The run times of ``signoff run``.
+   * - R76
+     - The bias's two pfets of 0.42/20 um (MPI and MSP) stop ngspice at ss on the schematic:
+       BSIM4 reads a negative Pclm for that geometry, at -40 and 27 C. Every other device size
+       of the cell passes, and the runs of signoff, which take the extracted bias, go through.
+     - medium
+     - Open. The reviewer's fix draws each as two 0.42/10 um devices in series, which moved PB
+       by under 0.2 mV and the supply by under 0.1 uA at tt 27 C and ff 125 C in its sketch.
+     - No row; listed as ``thera:review:bias_schematic_ss``.
+   * - R77
+     - At ss -40 C the LBF's operating point on the schematic bias found no solution by gmin or
+       source stepping, and ngspice's transient fallback stopped before the bias's CTAT core had
+       started: the left amplifier sat dead and the output read 2.07 uA where a settled
+       transient read 1.04 uA. Some mismatch samples at tt -40 C failed the whole ladder in the
+       sign bench (the run ended in an error, so no figure was read).
+     - high
+     - A shunt of 1e13 ohm on every node in the LBF benches (under 0.2 pA at VDD); 1e15 ohm
+       mended one failing sample at tt -40 C and not another. A bench whose log shows the transient fallback is not yet refused by
+       the readings; listed as ``thera:check:transient_op``.
+     - The sign rows with ten samples at -40 C; the nine points of every LBF bench.
+   * - R78
+     - After VDD ramps from 0 V in 1 us, the bias's CTAT core (node A) stays near zero for 11.6
+       to 17 us, because only MPI's trickle charges the capacitor on node B. The LBF's output is
+       within 2 % only 19.9 to 26 us after the ramp and overshoots to 4.2 to 6.5 uA meanwhile
+       (the reviewer's runs); the bias's own row, which judges its outputs, passes.
+     - medium
+     - Open. A start-up branch that drives node B until A is up, or a stronger MPI, and then a
+       smaller capacitor as far as R65's loop check allows.
+     - ``lbf_power_up``.
+   * - R79
+     - With IPEAK at 50 nA and both VC at the bottom, the peak reads 8.9 to 12.7 % under IPEAK at
+       125 C (ss, tt and ff) before calibration, against 5 % in ``lbf_peak_error``. At tt
+       125 C, 100 nA into the right amplifier at VC = 0 gave 17.9 nA at its output where its
+       gain of 0.11 gives 11 nA: its two output mirrors carry some 100 nA each there, and their
+       difference leaves about 7 nA at zero input, which the peak loses.
+     - medium
+     - Open. If the trim's range of over 160 nA at the input, read at the top of VC, holds at
+       the bottom, it reaches some 17 nA at the output there; that was not run. The calibration
+       has to null each amplifier at its own VC, not only at the top.
+     - ``lbf_peak_error`` (missed at 125 C); the breakpoint row once the calibration is built.
+   * - R80
+     - In one mismatch sample (tt -40 C, sample 5) the upward sign sweep at VC = 0.05 V kept VS
+       low until IIN had passed the knot by about 40 nA, while the downward sweep, both knot
+       sweeps at the top of VC and the transient steps placed the knot at the downward
+       crossing. The bench as committed reads 30 nA there from the upward sweep.
+     - high
+     - Did not recur. With gmin at ngspice's default of 1e-12 S instead of 1e-15 S (and the
+       knot sweeps in 0.25 nA steps near the knot), the same sample's upward sweep crossed
+       0.05 nA from the knot and the ten samples at tt -40 C read at most 0.11 nA in either DC
+       sweep (``signoff sim`` of 25 December 2026). The late crossing is taken to be a DC
+       solution on another branch at the smaller gmin; that was not shown, and no path for a
+       positive input with VS low was found by reading the netlist.
+     - ``sign_resolution`` with ten samples at -40, 27 and 125 C.
+   * - R81
+     - With gmin at ngspice's default of 1e-12 S, the 1 ms ramp of ``lbf_power_up`` at ss 27 C
+       left the enabled (right) amplifier's VF at 0.093 V where its DC value is 0.425 V, and
+       the output at 2.73 uA against 0.52 uA, to the end of the run 30 us after the ramp: an
+       error of 430 % (signoff run of 25 December 2026), while both VL, the bias line and VS
+       came up. With gmin at 1e-15 S the same ramp came up
+       within 0.00002 % (signoff run of 24 December 2026). A start that turns on a leakage of
+       1 pA per volt is a second operating state of the amplifier that nothing in it rules out.
+     - high
+     - Open. The amplifier needs a start-up path of its own, or a proof that its loop has one
+       state only; neither was tried.
+     - ``lbf_power_up`` (the 1 ms ramp, ss 27 C); listed as ``thera:review:amplifier_start``.
 
 Rules for blocks not built yet
 ------------------------------
@@ -727,6 +863,7 @@ These rules come from R10 and R11 and hold when the blocks are built.
 
 * The bias cell has a start-up branch that is shown to start the reference from VDD ramps of
   1 us and 1 ms with every node at zero, at every corner and temperature, on the extracted LBF.
-  The bias alone holds this now (``bias_power_up``); the LBF's row is not built yet.
+  The bias alone holds this now (``bias_power_up``); the LBF's row, ``lbf_power_up``, runs on
+  its schematic and is missed after the 1 us ramp (R78).
 * The amplifier rows are never signed off with an ideal reference. The amplifier's benches take
   their currents from the extracted bias cell of the same corner, temperature and seed.

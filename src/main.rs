@@ -181,18 +181,32 @@ enum Measurement {
         /// NAME_dc_resolution_na; the suffix may be empty (for example r2= or low=_low)
         #[arg(long = "dc", value_name = "NAME=SUFFIX", value_parser = dc_case)]
         cases: Vec<(String, String)>,
+        /// Also read sign_knot_up.txt and sign_knot_down.txt and print the step of the output
+        /// at the knot and how far it moves the knot
+        #[arg(long)]
+        knot: bool,
     },
     /// Current routed to OUTP and OUTN from route.txt
     Route {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
-        /// Also read route_low.txt, the sweep at the other terminal level, and print how far the
-        /// routed current moves
+        /// Also read route_low.txt and route_high.txt, the sweeps at the other terminal levels,
+        /// and print the error of each and how far the routed current moves at the lower one
         #[arg(long)]
         level: bool,
     },
     /// Supply current beyond the signal from supply_coarse.txt and supply_fine.txt, in uA
     Supply {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
+    /// Largest current that the LBF draws from VDD over its supply_knot_*.txt sweeps, in uA
+    CellSupply {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
+    /// Change of the LBF's output over its compliance_ioutp.txt and compliance_ioutn.txt sweeps
+    OutputCompliance {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
@@ -218,6 +232,11 @@ enum Measurement {
     },
     /// Offset shift that ITRIM reaches, and the nonlinearity at the trim ends, from trim_*.txt
     Trim {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
+    /// Knot, peak, slopes, feet and leakage of the LBF from transfer_*.txt and reference.txt
+    Transfer {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
@@ -247,7 +266,7 @@ fn dc_case(text: &str) -> Result<(String, String), String> {
     Ok((name.to_string(), suffix.to_string()))
 }
 
-fn measure_sign(folder: &Path, cases: &[(String, String)]) -> Result<(), String> {
+fn measure_sign(folder: &Path, cases: &[(String, String)], knot: bool) -> Result<(), String> {
     let plain = thera::spice::sign::measure(folder, "")?;
     let mut lines = vec![
         format!("dc_up_resolution_na = {:.4}", plain.dc_up * 1e9),
@@ -262,6 +281,11 @@ fn measure_sign(folder: &Path, cases: &[(String, String)]) -> Result<(), String>
         let (up, down) = thera::spice::sign::measure_dc(folder, suffix)?;
         lines.push(format!("{name}_dc_resolution_na = {:.4}", up.max(down) * 1e9));
     }
+    if knot {
+        for (name, value) in thera::spice::knot::measure(folder)?.figures() {
+            lines.push(format!("{name} = {value:.6}"));
+        }
+    }
     println!("{}", lines.join("\n"));
     Ok(())
 }
@@ -273,6 +297,7 @@ fn measure_route(folder: &Path, level: bool) -> Result<(), String> {
         figures.push(("route_level_pct".into(), change));
         figures.push(("route_level_worst_iin_ua".into(), input * 1e6));
         figures.push(("route_low_error_pct".into(), thera::spice::route::measure_low(folder)?.error_pct));
+        figures.push(("route_high_error_pct".into(), thera::spice::route::measure_high(folder)?.error_pct));
     }
     for (name, value) in figures {
         println!("{name} = {value:.6}");
@@ -284,6 +309,22 @@ fn measure_supply(folder: &Path) -> Result<(), String> {
     for (name, value) in thera::spice::supply::measure(folder)?.figures() {
         println!("{name} = {value:.6}");
     }
+    Ok(())
+}
+
+fn measure_cell_supply(folder: &Path) -> Result<(), String> {
+    for (name, value) in thera::spice::cell_supply::measure(folder)?.figures() {
+        println!("{name} = {value:.6}");
+    }
+    Ok(())
+}
+
+fn measure_output_compliance(folder: &Path) -> Result<(), String> {
+    let reading = thera::spice::output_compliance::measure(folder)?;
+    for (name, value) in reading.figures() {
+        println!("{name} = {value:.6}");
+    }
+    println!("worst pin: {}", reading.worst().pin);
     Ok(())
 }
 
@@ -357,6 +398,13 @@ fn measure_trim(folder: &Path) -> Result<(), String> {
     }
     println!("trim_offset_high_na = {:.6}", r.offsets[0] * 1e9);
     println!("trim_offset_low_na = {:.6}", r.offsets[1] * 1e9);
+    Ok(())
+}
+
+fn measure_transfer(folder: &Path) -> Result<(), String> {
+    for (name, value) in thera::spice::transfer::measure(folder)?.figures() {
+        println!("{name} = {value:.6}");
+    }
     Ok(())
 }
 
@@ -496,8 +544,8 @@ fn main() -> ExitCode {
             .and_then(|root| pdk::corner_header(&root, "sky130A", corner, *mismatch))
             .map(|text| print!("{text}")),
         Command::Measure {
-            what: Measurement::Sign { folder, cases },
-        } => run_folder(folder).and_then(|f| measure_sign(&f, cases)),
+            what: Measurement::Sign { folder, cases, knot },
+        } => run_folder(folder).and_then(|f| measure_sign(&f, cases, *knot)),
         Command::Measure {
             what: Measurement::Amplifier { folder },
         } => run_folder(folder).and_then(|f| measure_amplifier(&f)),
@@ -511,11 +559,20 @@ fn main() -> ExitCode {
             what: Measurement::Trim { folder },
         } => run_folder(folder).and_then(|f| measure_trim(&f)),
         Command::Measure {
+            what: Measurement::Transfer { folder },
+        } => run_folder(folder).and_then(|f| measure_transfer(&f)),
+        Command::Measure {
             what: Measurement::Route { folder, level },
         } => run_folder(folder).and_then(|f| measure_route(&f, *level)),
         Command::Measure {
             what: Measurement::Supply { folder },
         } => run_folder(folder).and_then(|f| measure_supply(&f)),
+        Command::Measure {
+            what: Measurement::CellSupply { folder },
+        } => run_folder(folder).and_then(|f| measure_cell_supply(&f)),
+        Command::Measure {
+            what: Measurement::OutputCompliance { folder },
+        } => run_folder(folder).and_then(|f| measure_output_compliance(&f)),
         Command::Measure {
             what: Measurement::PowerUp { folder },
         } => run_folder(folder).and_then(|f| measure_power_up(&f)),

@@ -17,9 +17,10 @@ a_continuation evt_in evt_out continuation_buffer
 
 vsupply vdd 0 {vdd}
 vbias vb 0 {vdd}
-xbias vb 0 ibq ibqr ibp ibpr bias
+xbias vb 0 ibq ibqr ibp ibpr ibl bias
 vqr ibqr 0 0.6
 vpr ibpr 0 1.1
+vlr ibl 0 1.1
 itrim 0 itrim 0
 vctl vc 0 {vc_level}
 vsign vs 0 {vs_high*vdd}

@@ -1,7 +1,8 @@
 * bias reference and outputs bench
 
 * Loads: the IBQ outputs source into 0.6 V and the IBP outputs sink from 1.1 V, about
-* where the amplifier's diodes on those pins sit.
+* where the amplifier's diodes on those pins sit. IBL sinks from 1.1 V, about where the LBF's
+* PMOS line sits.
 .options abstol=1e-15
 
 vsupply vdd 0 {vdd}
@@ -9,8 +10,9 @@ vql ibql 0 0.6
 vqr ibqr 0 0.6
 vpl ibpl 0 1.1
 vpr ibpr 0 1.1
+vl ibl 0 1.1
 
-xdut vdd 0 ibql ibqr ibpl ibpr bias
+xdut vdd 0 ibql ibqr ibpl ibpr ibl bias
 
 .control
 set num_threads=1
@@ -19,6 +21,7 @@ let iql = i(vql) * 1e6
 let iqr = i(vqr) * 1e6
 let ipl = -i(vpl) * 1e6
 let ipr = -i(vpr) * 1e6
+let il = -i(vl) * 1e6
 let iq_min = (iql + iqr - abs(iql - iqr)) / 2
 let iq_max = (iql + iqr + abs(iql - iqr)) / 2
 let ip_min = (ipl + ipr - abs(ipl - ipr)) / 2
@@ -30,6 +33,7 @@ echo "iq_max_ua = $&iq_max"
 echo "ip_min_ua = $&ip_min"
 echo "ip_max_ua = $&ip_max"
 echo "supply_ua = $&own"
+echo "il_ua = $&il"
 * The start-up's kick device is off once its gate (SU) sits below its source (NB).
 let kick = (v(xdut.nb) - v(xdut.su)) * 1000
 echo "kick_reverse_mv = $&kick"

@@ -11,8 +11,9 @@ vql ibql 0 0.6
 vqr ibqr 0 0.6
 vpl ibpl 0 1.1
 vpr ibpr 0 1.1
+vl ibl 0 1.1
 
-xdut vdd 0 ibql ibqr ibpl ibpr bias
+xdut vdd 0 ibql ibqr ibpl ibpr ibl bias
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 * current_switch_feedback routed current bench
 
-* Loads: both terminals held at 0.9 V, then both at 0.5 V, the lowest level of the
-* amplifier input node. OUTP must sink the positive part of the input and OUTN
-* source the negative part. ioutp and ioutn are counted in those senses, so a
-* current of the wrong direction reads negative.
+* Loads: both terminals held at 0.9 V, then both at 0.5 V and both at 1.6 V, the lowest
+* and highest levels of the amplifier input node. OUTP must sink the positive part of the
+* input and OUTN source the negative part. ioutp and ioutn are counted in those senses, so
+* a current of the wrong direction reads negative.
 .options abstol=1e-15 gmin=1e-15
 
 vsupply vdd 0 {vdd}
@@ -39,6 +39,14 @@ let iin = i(vsense)
 let ioutp = -i(voutp)
 let ioutn = i(voutn)
 wrdata route_low.txt iin ioutp ioutn vdd
+
+alter voutp dc = 1.6
+alter voutn dc = 1.6
+dc iin -2u 2u 20n
+let iin = i(vsense)
+let ioutp = -i(voutp)
+let ioutn = i(voutn)
+wrdata route_high.txt iin ioutp ioutn vdd
 quit
 .endc
 .end

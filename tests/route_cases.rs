@@ -275,6 +275,7 @@ fn command_prints_every_route_figure() {
 #[test]
 fn level_reading_needs_the_second_sweep() {
     let folder = route_folder("level", &ideal_rows());
+    write_rows(&folder, "route_high.txt", &ROUTE_HEADER, &ideal_rows());
     let run = |folder: &Path| thera().args(["measure", "route", "--level"]).arg(folder).output().unwrap();
     let output = run(&folder);
     assert!(!output.status.success(), "a missing route_low.txt must fail");
@@ -296,6 +297,63 @@ fn level_reading_needs_the_second_sweep() {
 
     garble(&folder.join("route_low.txt"), 10);
     assert!(!run(&folder).status.success(), "a garbled route_low.txt must fail");
+}
+
+fn measure_levels(folder: &Path) -> std::process::Output {
+    thera().args(["measure", "route", "--level"]).arg(folder).output().unwrap()
+}
+
+/// A folder with ideal sweeps at 0.9 V and 0.5 V and the given one at 1.6 V.
+fn high_folder(name: &str, high: &[Vec<f64>]) -> PathBuf {
+    let folder = route_folder(name, &ideal_rows());
+    write_rows(&folder, "route_low.txt", &ROUTE_HEADER, &ideal_rows());
+    write_rows(&folder, "route_high.txt", &ROUTE_HEADER, high);
+    folder
+}
+
+#[test]
+fn high_error_just_past_five_percent() {
+    for input in [2e-6, 1e-7, -1e-7, -2e-6] {
+        for percent in [5.01, 4.99] {
+            let mut high = ideal_rows();
+            with_error(&mut high, input, percent);
+            let folder = high_folder("high-limit", &high);
+            let r = route::measure_high(&folder).unwrap();
+            assert!(near(r.error_pct, percent, 1e-6), "{input} at {percent}: {}", r.error_pct);
+            assert_eq!(r.error_worst_input, input);
+
+            let output = measure_levels(&folder);
+            assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+            let figures = Figures::parse(&String::from_utf8_lossy(&output.stdout)).unwrap();
+            let error = figures.get("route_high_error_pct").unwrap();
+            assert!(near(error, percent, 1e-6), "{input} at {percent}: {error}");
+            assert_eq!(error > 5.0, percent > 5.0);
+
+            // the sweeps at 0.9 V and 0.5 V are ideal
+            assert!(figures.get("route_error_pct").unwrap().abs() < 1e-6);
+            assert!(figures.get("route_low_error_pct").unwrap().abs() < 1e-6);
+        }
+    }
+}
+
+#[test]
+fn missing_or_garbled_high_sweep_fails() {
+    let folder = high_folder("high-missing", &ideal_rows());
+    std::fs::remove_file(folder.join("route_high.txt")).unwrap();
+    let error = route::measure_high(&folder).unwrap_err();
+    assert!(error.contains("route_high.txt"), "{error}");
+
+    // nothing printed at all
+    let output = measure_levels(&folder);
+    assert!(!output.status.success(), "a missing route_high.txt must fail");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("route_high.txt"));
+    assert!(output.stdout.is_empty(), "{}", String::from_utf8_lossy(&output.stdout));
+
+    let folder = high_folder("high-garbled", &ideal_rows());
+    garble(&folder.join("route_high.txt"), 40);
+    let output = measure_levels(&folder);
+    assert!(!output.status.success(), "a garbled route_high.txt must fail");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("route_high.txt:41"));
 }
 
 #[test]

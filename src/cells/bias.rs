@@ -87,7 +87,8 @@ pub struct Bias {
 }
 
 impl Bias {
-    /// The bias of one LBF cell: Iq and the tail current for each of the two amplifiers.
+    /// The bias of one LBF cell: Iq and the tail current for each of the two amplifiers, and IBL,
+    /// which feeds the PMOS line of the LBF's input mirrors and rectifier limits.
     pub fn new() -> Bias {
         Bias {
             unit_n: Mos::new(1000, 4000, 1),
@@ -116,6 +117,7 @@ impl Bias {
                 Output::new("IBQR", Direction::Source, 2),
                 Output::new("IBPL", Direction::Sink, 1),
                 Output::new("IBPR", Direction::Sink, 1),
+                Output::new("IBL", Direction::Sink, 2),
             ],
         }
     }
@@ -205,7 +207,7 @@ impl Default for Bias {
 /// Finger order of a strip: pairs of fingers, each time from the member with the most pairs
 /// left, taking another member than the last where one is left, so that the units spread along
 /// the strip.
-fn interleave(members: &[Device]) -> String {
+pub(crate) fn interleave(members: &[Device]) -> String {
     let mut left: Vec<u32> = members.iter().map(|m| m.size.fingers / 2).collect();
     let mut order = String::new();
     let mut last: Option<usize> = None;
@@ -319,7 +321,8 @@ mod tests {
         assert_eq!(fingers("MIBQL"), 4);
         assert_eq!(fingers("MNS"), 2);
         assert_eq!(fingers("MIBPL"), 2);
-        assert_eq!(bias.ports(), vec!["VDD", "VSS", "IBQL", "IBQR", "IBPL", "IBPR"]);
+        assert_eq!(fingers("MIBL"), 4);
+        assert_eq!(bias.ports(), vec!["VDD", "VSS", "IBQL", "IBQR", "IBPL", "IBPR", "IBL"]);
     }
 
     #[test]

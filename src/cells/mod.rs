@@ -5,10 +5,12 @@ pub mod bias;
 pub mod channel;
 pub mod current_amplifier;
 pub mod current_switch;
+pub mod lbf;
 
 pub use bias::Bias;
 pub use current_amplifier::CurrentAmplifier;
 pub use current_switch::{CurrentSwitch, SwitchVariant};
+pub use lbf::{Lbf, OutputSwitch, Rectifier};
 
 use crate::devices::capacitor::Capacitor;
 use crate::devices::resistor::Resistor;
@@ -205,6 +207,33 @@ impl Strip {
     }
 }
 
+/// An instance of another cell of the library, with the nets on its ports in the order of that
+/// cell's ports. Its subcircuit is not repeated in the netlist of the cell that holds it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
+impl Instance {
+    /// An instance of `cell` whose ports, in order, take `nets`; a count of nets that differs from
+    /// the cell's ports is refused here.
+    pub fn new(name: &str, cell: &dyn Schematic, nets: &[&str]) -> Result<Instance, String> {
+        let ports = cell.ports();
+        if ports.len() != nets.len() {
+            return Err(format!(
+                "instance {name} of {} gives {} nets for the {} ports {}",
+                cell.name(),
+                nets.len(),
+                ports.len(),
+                ports.join(" ")
+            ));
+        }
+        Ok(Instance { name: name.into(), cell: cell.name(), nets: nets.iter().map(|n| n.to_string()).collect() })
+    }
+}
+
 /// A cell that writes its own SPICE subcircuit.
 pub trait Schematic {
     fn name(&self) -> String;
@@ -216,6 +245,10 @@ pub trait Schematic {
         Vec::new()
     }
     fn capacitors(&self) -> Vec<Capacitor> {
+        Vec::new()
+    }
+    /// Instances of other cells of the library.
+    fn instances(&self) -> Vec<Instance> {
         Vec::new()
     }
 }
@@ -232,7 +265,15 @@ pub trait Layout {
 
 /// Every cell the tool can build, by name.
 pub fn cell_names() -> Vec<&'static str> {
-    vec!["current_switch_feedback", "current_switch_mirror", "current_amplifier", "bias"]
+    vec![
+        "current_switch_feedback",
+        "current_switch_mirror",
+        "current_amplifier",
+        "bias",
+        "rectifier",
+        "output_switch",
+        "lbf",
+    ]
 }
 
 /// A built cell: its schematic and its drawing.
@@ -246,6 +287,9 @@ pub fn by_name(name: &str) -> Result<Box<dyn Cell>, String> {
         "current_switch_mirror" => Ok(Box::new(CurrentSwitch::new(SwitchVariant::Mirror))),
         "current_amplifier" => Ok(Box::new(CurrentAmplifier::new())),
         "bias" => Ok(Box::new(Bias::new())),
+        "rectifier" => Ok(Box::new(Rectifier::new())),
+        "output_switch" => Ok(Box::new(OutputSwitch::new())),
+        "lbf" => Ok(Box::new(Lbf::new())),
         _ => Err(format!(
             "unknown cell '{name}'; the cells are: {}",
             cell_names().join(", ")

@@ -1,8 +1,11 @@
 //! ngspice decks, runs and the reading of what they print.
 
 pub mod amplifier;
+pub mod cell_supply;
 pub mod compliance;
 pub mod figures;
+pub mod knot;
+pub mod output_compliance;
 pub mod power_up;
 pub mod route;
 pub mod run;
@@ -11,6 +14,7 @@ pub mod step;
 pub mod summary;
 pub mod supply;
 pub mod table;
+pub mod transfer;
 pub mod trim;
 
 pub use figures::Figures;

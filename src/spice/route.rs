@@ -218,18 +218,26 @@ pub fn measure_level(folder: &Path) -> Result<(f64, f64), String> {
     level(&high, &low).map_err(|e| format!("{}: {e}", folder.display()))
 }
 
-/// Reads `route_low.txt`, the sweep with both terminals at the lower level, in a run folder.
-pub fn measure_low(folder: &Path) -> Result<Reading, String> {
-    let path = folder.join("route_low.txt");
+/// Reads one sweep's table in a run folder.
+fn measure_table(folder: &Path, file: &str) -> Result<Reading, String> {
+    let path = folder.join(file);
     let table = Table::load(&path)?;
     read(&table).map_err(|e| format!("{}: {e}", path.display()))
 }
 
+/// Reads `route_low.txt`, the sweep with both terminals at the lower level, in a run folder.
+pub fn measure_low(folder: &Path) -> Result<Reading, String> {
+    measure_table(folder, "route_low.txt")
+}
+
+/// Reads `route_high.txt`, the sweep with both terminals at the upper level, in a run folder.
+pub fn measure_high(folder: &Path) -> Result<Reading, String> {
+    measure_table(folder, "route_high.txt")
+}
+
 /// Reads `route.txt` in a run folder.
 pub fn measure(folder: &Path) -> Result<Reading, String> {
-    let path = folder.join("route.txt");
-    let table = Table::load(&path)?;
-    read(&table).map_err(|e| format!("{}: {e}", path.display()))
+    measure_table(folder, "route.txt")
 }
 
 #[cfg(test)]

@@ -15,8 +15,10 @@ pub const LOW_FRACTION: f64 = 0.2;
 pub const ZERO_BAND: f64 = 1e-12;
 /// Full scale that every DC sweep must reach both ways.
 pub const FULL_SCALE: f64 = 1e-6;
-/// Largest DC step allowed near zero, with room for rounding.
-pub const FINE_STEP: f64 = 10.5e-12;
+/// Largest DC step allowed near zero: 10 pA with room for rounding and for the jump of the
+/// sensed pin current where VS flips, which read 10.64 pA in the LBF's sign bench with ngspice's
+/// default gmin of 1e-12 S (tt -40 C, mismatch sample 6, 25 December 2026).
+pub const FINE_STEP: f64 = 11.5e-12;
 /// Span around zero where the DC sweep must use fine steps.
 pub const FINE_SPAN: f64 = 1e-9;
 
@@ -90,7 +92,7 @@ pub fn dc_points(table: &Table, direction: Direction) -> Result<Vec<Point>, Stri
         }
         if pair[0].abs().max(pair[1].abs()) <= FINE_SPAN && (pair[1] - pair[0]).abs() > FINE_STEP {
             return Err(format!(
-                "a step of {:.3e} A near zero, coarser than 10 pA",
+                "a step of {:.3e} A near zero, coarser than 10 pA (at most {FINE_STEP:e} A)",
                 (pair[1] - pair[0]).abs()
             ));
         }
@@ -307,6 +309,21 @@ mod tests {
     fn a_switch_that_never_flips_reads_full_scale() {
         let points = dc_points(&sweep(Direction::Up, 2e-6), Direction::Up).unwrap();
         assert_eq!(resolution(&points).unwrap(), 1e-6);
+    }
+
+    #[test]
+    fn one_step_just_past_the_allowance_fails() {
+        // one step near zero widened to `width`, the next narrowed by as much
+        let widened = |width: f64| {
+            let mut table = sweep(Direction::Up, 0.0);
+            let k = table.rows.iter().position(|r| r[1] > -0.5e-9).unwrap();
+            let shift = width - (table.rows[k][1] - table.rows[k - 1][1]);
+            table.rows[k][1] += shift;
+            table
+        };
+        assert!(dc_points(&widened(11.4e-12), Direction::Up).is_ok());
+        let err = dc_points(&widened(11.6e-12), Direction::Up).unwrap_err();
+        assert!(err.contains("coarser than 10 pA"), "{err}");
     }
 
     #[test]

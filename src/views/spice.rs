@@ -31,6 +31,9 @@ pub fn subcircuit(cell: &dyn Schematic) -> String {
         text.push_str(&resistor.spice());
         text.push('\n');
     }
+    for instance in cell.instances() {
+        text.push_str(&format!("X{} {} {}\n", instance.name, instance.nets.join(" "), instance.cell));
+    }
     for capacitor in cell.capacitors() {
         text.push_str(&capacitor.spice());
         text.push('\n');

@@ -15,10 +15,13 @@ Built so far:
 
 | Cell | State |
 |---|---|
-| `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction. Its followers feed diode-connected mirrors whose outputs are the terminals (OUTP sinks the positive part of the input, OUTN sources the negative part). Own rows on the extracted switch for sign resolution, routed-current error, wrong-sign current and supply current, with the terminals at 0.9 V and 0.5 V |
+| `current_switch_feedback` | Drawn by the generator, checked by `signoff` in DRC, LVS and extraction. Its followers feed diode-connected mirrors whose outputs are the terminals (OUTP sinks the positive part of the input, OUTN sources the negative part). Own rows on the extracted switch for sign resolution, routed-current error, wrong-sign current and supply current, with the terminals at 0.9 V and 0.5 V, and the routed-current error also at 1.6 V, the highest level of the amplifier input that S0 feeds in the LBF |
 | `current_switch_mirror` | The rival switch of the plan's comparison: the same decision core with self-cascode NMOS and PMOS mirrors sized for the area budget instead of for the routed error. Drawn, checked and extracted like the feedback switch, with the same rows. `doc/studies/switch_variants.md` compares the two over 40 mismatch seeds |
-| `bias` | The sum of a beta multiplier (PTAT) and a VGS over R core (CTAT), weighted so that the temperature slopes cancel, on own-drawn res_xhigh_po chains (0.35 um wide, 47.5 and 160.6 um in equal segments), with a start-up branch and typed outputs (name, source or sink, ratio): IBQL and IBQR source the amplifiers' Iq, IBPL and IBPR sink their tail currents through self-cascodes. Drawn, checked and extracted. Own rows on the extracted bias for the output currents (with mismatch), their window of 1.0 to 1.5 uA, its own supply current, the IBP sinks' compliance and power-up from zero supply; its area (7,213 um2) is twice the plan's |
+| `bias` | The sum of a beta multiplier (PTAT) and a VGS over R core (CTAT), weighted so that the temperature slopes cancel, on own-drawn res_xhigh_po chains (0.35 um wide, 47.5 and 160.6 um in equal segments), with a start-up branch and typed outputs (name, source or sink, ratio): IBQL and IBQR source the amplifiers' Iq, IBPL and IBPR sink their tail currents through self-cascodes, and IBL sinks the current of the LBF's PMOS line. Drawn, checked and extracted. Own rows on the extracted bias for the output currents (with mismatch), their window of 1.0 to 1.5 uA, its own supply current, the IBP sinks' compliance and power-up from zero supply; its area (7,219 um2) is twice the plan's |
 | `current_amplifier` | Schematic only, about 2,680 um2 of gate area. A translinear loop in weak inversion with its copies held at the drain voltage of the devices they copy, NMOS level shifters with their bulk on their source, a cascoded pair referred to a replica that a resistor-degenerated VC converter feeds, 1:16 cascoded unit mirrors and an enable pin. The locked gain and nonlinearity rows and own rows for supply, idle supply, the top gain in every mismatch sample, offset, output compliance, settling after steps and the bipolar trim's range run on the schematic at nine points, with IBQ and IBP from the extracted bias; settling misses at the bottom of VC |
+| `rectifier` | S1 and S2 of the LBF: the switch's decision core without mirrors, its NMOS follower fed from VDD through a PMOS current limit of about 1.1 uA, its PMOS follower carrying the rectified current. Schematic only |
+| `output_switch` | The four output switches on VS and VSB, the shared NMOS output mirror and a dump diode of the same size, both self-cascodes, and WSIGN, which passes the mirror's gate to the upper device of IOUTP or of IOUTN and holds the other at VSS. Schematic only |
+| `lbf` | The whole cell: S0 (`current_switch_feedback`), two amplifiers (the left one enabled by VSB, the right one by VS, both sign pins on VSB), S1 and S2, the output stage, the bias and the input mirrors (IKNOT folded into S0's node X, IPEAK copied into X of S1 and S2, all cascoded). Written by `thera build` as a netlist that instantiates the other cells; not drawn. Its benches (`tb/lbf_*.sp`) hold the locked supply and sign rows and own rows for the knot's continuity, the DC transfer (knot, peak, slopes against a reference amplifier, feet, the output beyond them and the other output), output compliance and power-up, on its schematic at nine points |
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
 

@@ -64,3 +64,63 @@ agrees with it to 1e-9 relative, event by event.
 
 `amplifier_trim` is made in the same way from `tb/amp_trim.sp`: six `trim_*.txt` sweeps at tt
 27 C, read by `numpy_reading.py` into `numpy_reading.txt` and compared in `tests/trim_cases.rs`.
+
+`lbf_knot` holds the two knot sweeps (`sign_knot_up.txt` at 1 uA IPEAK and
+`sign_knot_down.txt` at 2 uA) of one run of an earlier form of `tb/lbf_sign.sp` (no node shunt,
+sign sweeps at VC = 0) on the schematic of `lbf` before its input mirrors were cascoded
+(design review R73), at tt 27 C, copied unchanged from `build/signoff/lbf.sim.sign/spec/sign/tt_temp_27.0/` after
+`signoff sim signoff/lbf.toml sign --corner tt --samples 0 --at temp=27 -j 1`. That run put the
+knot 1.18 nA above zero IIN, so e runs from -41.18 nA to +38.82 nA. `numpy_reading.py` fits the
+two side lines of each sweep with `numpy.polyfit` and printed `numpy_reading.txt` (run as
+`python3 numpy_reading.py > numpy_reading.txt` in the folder, Python 3.11.7 and numpy 2.4.6),
+and `tests/knot_cases.rs` checks that `thera::spice::knot` agrees with every line of it to 1e-6
+relative.
+
+`lbf_compliance` is one run of `tb/lbf_compliance.sp` (before the node shunt was added) on the
+schematic of `lbf` at tt 27 C, before its input mirrors were cascoded (R73), made by `signoff sim signoff/lbf.toml lbf_compliance --corner tt --samples 0 --at temp=27 -j 1`
+after `make cells`. Its two tables `compliance_ioutp.txt` and `compliance_ioutn.txt` were copied
+from `build/signoff/lbf.sim.lbf_compliance/spec/lbf_compliance/tt_temp_27.0/`.
+`numpy_reading.py` reads them with numpy alone and printed `numpy_reading.txt` (run as
+`python3 numpy_reading.py > numpy_reading.txt` in the folder, Python 3.11.7 and numpy 2.4.6),
+and `tests/output_compliance_cases.rs` checks that `thera measure output-compliance` agrees with
+every line of it to 1e-9 relative.
+
+`lbf_supply_sum` is one operating point of the flattened schematic of `lbf` at tt 27 C, at the
+point where a run of `tb/lbf_supply.sp` drew the most current. The run was made by `signoff sim
+signoff/lbf.toml supply --corner tt --samples 0 --at temp=27 -j 1` after `make cells`, and
+`generate.py` copies its `supply_knot_low.txt` and `supply_knot_high.txt` into the folder, picks
+the row of the largest idd and writes `deck.sp` and `.spiceinit` (run it from the project root;
+it takes another run folder as its argument). In the deck every device terminal on VDD is fed
+through its own zero-volt source, numbered block by block, so `vs2_3` feeds `fs2_3`, the fourth
+such terminal of S2. The other levels are those of the bench: IPEAK 2 uA, both VC at 0.5 V,
+WSIGN high, IOUTP and IOUTN at 0.9 V and zero-current sources on ITRIML and ITRIMR.
+`ngspice -b deck.sp` in the folder writes `supply.txt` (the current from the supply and the
+point) and one `branches_BLOCK.txt` for each block:
+
+| block | instances |
+| --- | --- |
+| `lbf` | the LBF's own devices: the input mirrors and the VS inverter |
+| `s0` | XS0, the current switch |
+| `al`, `ar` | XAL and XAR, the left and right amplifiers |
+| `s1`, `s2` | XS1 and XS2, the rectifiers |
+| `os` | XOS, the output stage |
+| `b` | XB, the bias |
+
+The deck holds gmin at 1e-15 S, as the bench did when the run was made; the LBF benches now
+leave gmin at ngspice's default of 1e-12 S.
+`tests/lbf_supply_sum_cases.rs` checks that the total is the sum of the branches within
+1e-12 A, that it is within 1 % of the largest idd that `thera measure cell-supply` reads from the
+two tables, at the same IIN and IKNOT, and that every block draws current.
+
+`lbf_transfer` is one run of an earlier form of `tb/lbf_transfer.sp` (5 nA steps in the top
+sweep, 50 nA over all of the bottom one, no node shunt) at tt 27 C, no mismatch, made on 24
+December 2026 by `signoff sim signoff/lbf.toml lbf_transfer --corner tt --samples 0 --at
+temp=27 -j 1` from the project root, on the schematics of `lbf` and `current_amplifier` that
+`make cells` built from this tree before the input mirrors were cascoded (design review R73);
+signoff took the drawn cells extracted. The three `transfer_*.txt`
+sweeps (top, skew and bottom) and `reference.txt` are copied unchanged from
+`build/signoff/lbf.sim.lbf_transfer/spec/lbf_transfer/tt_temp_27.0/`, and `run.sp` is the deck
+that signoff wrote there, the bench behind the tt model lines. It includes the run's
+`cells.spice`, which is not kept. `tests/transfer_cases.rs` evaluates y = max(0, IPEAK - A |e|)
+by hand in the skew sweep from the reference gains and compares it with the simulated output,
+and runs `thera measure transfer` on the folder.
