@@ -106,8 +106,11 @@ meas dc crossup find i(vsense) when v(vs)=0.9 cross=1 from=-75 to=75
 set crossup = $&crossup
 meas dc crossdown find i(vsense) when v(vs)=0.9 cross=1 from=85 to=235
 set crossdown = $&crossdown
-let estimate = ($crossup + $crossdown) / 2 * 1e9
-alter vknot dc = $&estimate
+let knot = ($crossup + $crossdown) / 2
+set knot = $&knot
+let knot_na = knot * 1e9
+echo "knot_offset_na = $&knot_na"
+alter vknot dc = $&knot_na
 
 * sign sweeps from full scale: up (rows 0 to 296), then down (rows 296 to 592)
 alter vcl dc = 0.05
@@ -120,10 +123,6 @@ set signs = $curplot
 meas dc fineup find i(vsense) when v(vs)=0.9 cross=1 from=-148 to=148
 meas dc finedown find i(vsense) when v(vs)=0.9 cross=1 from=148 to=444
 alter vfine dc = 0
-let knot = ($crossup + $crossdown) / 2
-let knot_na = knot * 1e9
-set knot = $&knot
-echo "knot_offset_na = $&knot_na"
 
 * tables in e, IIN less the knot, one for each direction, each in a plot of its own
 setplot $knots
@@ -165,9 +164,7 @@ let vs = {$signs}.vs[296,592]
 let vdd = {$signs}.vdd[296,592]
 wrdata sign_dc_down.txt iin vs vdd
 
-* steps from the opposite 2 uA
-let knot_na = $knot * 1e9
-alter vknot dc = $&knot_na
+* steps from the opposite 2 uA, around the same knot
 alter vrun dc = 1
 tran 5n 121u 0 200n
 echo "m from vs vdd" > sign_step.txt

@@ -3,7 +3,7 @@
 use std::path::Path;
 
 use super::sign::{HIGH_FRACTION, LOW_FRACTION};
-use super::table::Table;
+use super::table::{Table, spread};
 
 /// Both ends of every sweep, in amperes.
 pub const FULL_SCALE: f64 = 1e-6;
@@ -72,9 +72,9 @@ impl Sweep {
     }
 }
 
-fn constant(values: &[f64], name: &str) -> Result<f64, String> {
-    let lowest = values.iter().cloned().fold(f64::INFINITY, f64::min);
-    let highest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+/// The middle of `values`, which may wander less than `SAME_VOLTAGE` within a sweep.
+pub(crate) fn constant(values: &[f64], name: &str) -> Result<f64, String> {
+    let (lowest, highest) = spread(values);
     if highest - lowest >= SAME_VOLTAGE {
         return Err(format!("{name} moves from {lowest} V to {highest} V within the sweep"));
     }

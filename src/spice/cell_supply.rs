@@ -2,7 +2,7 @@
 
 use std::path::Path;
 
-use super::table::Table;
+use super::table::{Table, spread};
 
 /// The two sweeps of the bench and the knot that each holds, in amperes.
 pub const FILES: [(&str, f64); 2] = [("supply_knot_low.txt", -1e-6), ("supply_knot_high.txt", 1e-6)];
@@ -37,12 +37,6 @@ impl Reading {
         let worst = self.worst();
         vec![("idd_ua", worst.current * 1e6), ("worst_iin_ua", worst.input * 1e6), ("worst_iknot_ua", worst.knot * 1e6)]
     }
-}
-
-fn spread(values: &[f64]) -> (f64, f64) {
-    let lowest = values.iter().cloned().fold(f64::INFINITY, f64::min);
-    let highest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    (lowest, highest)
 }
 
 /// Reads one sweep of IIN over +/-1 uA at the knot `knot`. Every error names `source`.

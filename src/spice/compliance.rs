@@ -2,7 +2,7 @@
 
 use std::path::Path;
 
-use super::table::Table;
+use super::table::{Table, spread};
 
 /// The held inputs, in amperes, in rising order.
 pub const INPUTS: [f64; 3] = [-1e-6, 0.0, 1e-6];
@@ -41,12 +41,6 @@ impl Sweep {
         }
         self.iout[best]
     }
-}
-
-fn spread(values: &[f64]) -> (f64, f64) {
-    let lowest = values.iter().cloned().fold(f64::INFINITY, f64::min);
-    let highest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    (lowest, highest)
 }
 
 /// Reads one sweep of OUT from 0.5 V to 1.3 V. Every error names `source`.

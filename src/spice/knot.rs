@@ -3,7 +3,7 @@
 use std::path::Path;
 
 use super::amplifier::{Line, fit_line};
-use super::table::Table;
+use super::table::{Table, spread};
 
 pub const FILES: [&str; 2] = ["sign_knot_up.txt", "sign_knot_down.txt"];
 /// Each side's window of |e|, in amperes. Points nearer the knot sit on its corner.
@@ -97,8 +97,7 @@ pub fn read_sweep(table: &Table, source: &str) -> Result<KnotSweep, String> {
         let iout = table.column("iout")?;
         let ipeak = table.column("ipeak")?;
 
-        let lowest = ipeak.iter().cloned().fold(f64::INFINITY, f64::min);
-        let highest = ipeak.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        let (lowest, highest) = spread(&ipeak);
         if highest - lowest > HELD_SPREAD {
             return Err(format!("IPEAK moves from {lowest:e} A to {highest:e} A, so it is not held"));
         }

@@ -59,6 +59,13 @@ impl Table {
     }
 }
 
+/// The least and the greatest of `values`.
+pub fn spread(values: &[f64]) -> (f64, f64) {
+    let lowest = values.iter().cloned().fold(f64::INFINITY, f64::min);
+    let highest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    (lowest, highest)
+}
+
 /// Every `PREFIX*.txt` of a run folder, in name order; none is an error.
 pub fn files_with_prefix(folder: &Path, prefix: &str) -> Result<Vec<PathBuf>, String> {
     let entries = std::fs::read_dir(folder).map_err(|e| format!("cannot read {}: {e}", folder.display()))?;

@@ -3,7 +3,7 @@
 
 use std::path::Path;
 
-use super::amplifier::{Line, SAME_VOLTAGE, fit_line};
+use super::amplifier::{Line, SAME_VOLTAGE, constant, fit_line};
 use super::sign::{HIGH_FRACTION, LOW_FRACTION};
 use super::table::Table;
 
@@ -94,15 +94,6 @@ impl Reading {
         }
         figures
     }
-}
-
-fn constant(values: &[f64], name: &str) -> Result<f64, String> {
-    let lowest = values.iter().cloned().fold(f64::INFINITY, f64::min);
-    let highest = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    if highest - lowest >= SAME_VOLTAGE {
-        return Err(format!("{name} moves from {lowest} V to {highest} V within the sweep"));
-    }
-    Ok((lowest + highest) / 2.0)
 }
 
 fn check_rising(values: &[f64], name: &str) -> Result<(), String> {
