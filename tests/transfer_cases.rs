@@ -329,7 +329,7 @@ fn slope(vc: f64, high: bool) -> f64 {
 }
 
 #[test]
-fn skew_case_follows_the_hand_evaluation() {
+fn skew_case_follows_the_closed_form() {
     let table = Table::load(&fixture().join("transfer_skew.txt")).unwrap();
     let (iin, iknot) = (column(&table, "iin"), column(&table, "iknot"));
     let h = column(&table, "ipeak")[0];
@@ -346,18 +346,18 @@ fn skew_case_follows_the_hand_evaluation() {
         let (e0, e1) = (iin[k - 1] - iknot[k - 1], iin[k] - iknot[k]);
         output[k - 1] + (output[k] - output[k - 1]) * (e - e0) / (e1 - e0)
     };
-    let hand = |gain: f64, e: f64| (h - gain * e.abs()).max(0.0);
+    let closed = |gain: f64, e: f64| (h - gain * e.abs()).max(0.0);
     let tolerance = 0.1 * h;
     for (e, gain, wrong) in [
         (-50e-9, gain_left, [("A_R", gain_right), ("2 A_L", 2.0 * gain_left), ("A_L / 2", gain_left / 2.0)]),
         (100e-9, gain_right, [("A_L", gain_left), ("2 A_R", 2.0 * gain_right), ("A_R / 2", gain_right / 2.0)]),
     ] {
         let y = simulated(e);
-        let miss = (hand(gain, e) - y).abs();
-        eprintln!("e = {e:e}: simulated {y:e} A, by hand {:e} A", hand(gain, e));
-        assert!(miss <= tolerance, "e = {e:e}: misses the hand value by {miss:e} A");
+        let miss = (closed(gain, e) - y).abs();
+        eprintln!("e = {e:e}: simulated {y:e} A, closed form {:e} A", closed(gain, e));
+        assert!(miss <= tolerance, "e = {e:e}: misses the closed form by {miss:e} A");
         for (label, other) in wrong {
-            let miss = (hand(other, e) - y).abs();
+            let miss = (closed(other, e) - y).abs();
             assert!(miss > tolerance, "e = {e:e}: the evaluation with {label} is only {miss:e} A off");
         }
     }

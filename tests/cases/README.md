@@ -122,5 +122,5 @@ sweeps (top, skew and bottom) and `reference.txt` are copied unchanged from
 `build/signoff/lbf.sim.lbf_transfer/spec/lbf_transfer/tt_temp_27.0/`, and `run.sp` is the deck
 that signoff wrote there, the bench behind the tt model lines. It includes the run's
 `cells.spice`, which is not kept. `tests/transfer_cases.rs` evaluates y = max(0, IPEAK - A |e|)
-by hand in the skew sweep from the reference gains and compares it with the simulated output,
+in closed form in the skew sweep from the reference gains and compares it with the simulated output,
 and runs `thera measure transfer` on the folder.
