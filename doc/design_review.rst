@@ -855,6 +855,12 @@ Findings
      - Open. The amplifier needs a start-up path of its own, or a proof that its loop has one
        state only; neither was tried.
      - ``lbf_power_up`` (the 1 ms ramp, ss 27 C); listed as ``thera:review:amplifier_start``.
+   * - R82
+     - Each VS transition swung S1's and S2's LIM and X; through PB and VCP this reached S0's
+       node X, and VS toggled near the knot at 125 C.
+     - high
+     - Mended: own lines PL, VCNH, VCPH.
+     - ``lbf_hold_crossings``, ``lbf_hold_output``.
 
 Rules for blocks not built yet
 ------------------------------

@@ -210,6 +210,12 @@ enum Measurement {
         /// Run folder (default: $SIGNOFF_DIR)
         folder: Option<PathBuf>,
     },
+    /// VS's crossings of mid-rail and the output's mean against IPEAK while IIN is held just off
+    /// the knot, from hold.txt
+    Hold {
+        /// Run folder (default: $SIGNOFF_DIR)
+        folder: Option<PathBuf>,
+    },
     /// Output currents after VDD ramps from zero, against their DC values, from power_up_*.txt
     PowerUp {
         /// Run folder (default: $SIGNOFF_DIR)
@@ -325,6 +331,22 @@ fn measure_output_compliance(folder: &Path) -> Result<(), String> {
         println!("{name} = {value:.6}");
     }
     println!("worst pin: {}", reading.worst().pin);
+    Ok(())
+}
+
+fn measure_hold(folder: &Path) -> Result<(), String> {
+    let reading = thera::spice::hold::measure(folder)?;
+    println!("vs_crossings = {}", reading.crossings());
+    println!("output_error_pct = {:.6}", reading.error_pct());
+    for hold in &reading.holds {
+        println!(
+            "hold at {:+.3} nA: {} crossings, output {:.4} uA against IPEAK {:.4} uA",
+            hold.level * 1e9,
+            hold.crossings,
+            hold.output * 1e6,
+            hold.peak * 1e6
+        );
+    }
     Ok(())
 }
 
@@ -576,6 +598,9 @@ fn main() -> ExitCode {
         Command::Measure {
             what: Measurement::PowerUp { folder },
         } => run_folder(folder).and_then(|f| measure_power_up(&f)),
+        Command::Measure {
+            what: Measurement::Hold { folder },
+        } => run_folder(folder).and_then(|f| measure_hold(&f)),
         Command::Summary { runs, maxima, minima } => summary(runs, maxima, minima),
         Command::Fit { target, segments, gain, drop_below, seed, out } => {
             fit_target(target, *segments, gain, *drop_below, *seed, out)

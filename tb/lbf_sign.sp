@@ -23,11 +23,12 @@
 * sometimes ends in ngspice's transient fallback (design review R77), so the sweeps that can
 * share one analysis do; each direction is then cut out into a table of its own.
 * 4. One transient at the same levels: IIN steps from the knot less 2 uA up to the knot plus
-*    0.5, 1 and 1.5 nA, and from the knot plus 2 uA down to the knot less the same, each judged
-*    10 us after the step and each after 10 us at the opposite 2 uA. IIN runs past its pin's
-*    range of +/-1 uA here, with IKNOT held at 0 so that the knot of the sweeps still holds,
-*    because e must start from the opposite 2 uA. Its largest time step is 200 ns; 50 ns gave
-*    the same readings at tt 27 C in one run of each on 25 December 2026.
+*    0.5, 1 and 1.5 nA, and from the knot plus 2 uA down to the knot less the same, each after
+*    10 us at the opposite 2 uA and each held for 20 us. VS is valid only if it stays valid from
+*    10 us after the step to the end of the hold, so the table takes its least and greatest
+*    there. IIN runs past its pin's range of +/-1 uA here, with IKNOT held at 0 so that the knot
+*    of the sweeps still holds, because e must start from the opposite 2 uA. The largest time
+*    step is 20 ns, short against the 2 to 4 us cycle of a VS that toggles.
 * A shunt of 1e13 ohm on every node (under 0.2 pA at VDD) lets the mismatch samples at
 * tt -40 C find their operating points, where the whole ladder of gmin and source stepping
 * failed without it (and for some of them with 1e15 ohm). gmin stays at ngspice's default of
@@ -63,9 +64,9 @@ vnear near 0 0
 vfine fine 0 0
 vknot knot 0 0
 vrun run 0 0
-vwave wave 0 pwl(0 -2u 10u -2u 10.001u 0.5n 20u 0.5n 20.001u -2u 30u -2u 30.001u 1n 40u 1n
-+ 40.001u -2u 50u -2u 50.001u 1.5n 60u 1.5n 60.001u 2u 70u 2u 70.001u -0.5n 80u -0.5n
-+ 80.001u 2u 90u 2u 90.001u -1n 100u -1n 100.001u 2u 110u 2u 110.001u -1.5n 120u -1.5n)
+vwave wave 0 pwl(0 -2u 10u -2u 10.001u 0.5n 30u 0.5n 30.001u -2u 40u -2u 40.001u 1n 60u 1n
++ 60.001u -2u 70u -2u 70.001u 1.5n 90u 1.5n 90.001u 2u 100u 2u 100.001u -0.5n 120u -0.5n
++ 120.001u 2u 130u 2u 130.001u -1n 150u -1n 150.001u 2u 160u 2u 160.001u -1.5n 180u -1.5n)
 * The knot sweeps run s from -75 up to 75, hold it while IPEAK walks (75 to 85) and come back
 * down from 85 to 235; the sign sweeps run s from -148 up to 148 and down from 148 to 444.
 binput 0 inx I = v(coarse) * v(s) * 4n
@@ -164,20 +165,22 @@ let vs = {$signs}.vs[296,592]
 let vdd = {$signs}.vdd[296,592]
 wrdata sign_dc_down.txt iin vs vdd
 
-* steps from the opposite 2 uA, around the same knot
+* steps from the opposite 2 uA, around the same knot; VS over the last 10 us of each 20 us hold
 alter vrun dc = 1
-tran 5n 121u 0 200n
-echo "m from vs vdd" > sign_step.txt
+tran 5n 180u 0 20n
+echo "m from vs_min vs_max vdd" > sign_step.txt
 foreach step 1 2 3 4 5 6
-  let judge = $step * 20u
-  meas tran vsend find v(vs) at=$&judge
+  let judge = $step * 30u
+  let opens = judge - 10u
+  meas tran vsmin min v(vs) from=$&opens to=$&judge
+  meas tran vsmax max v(vs) from=$&opens to=$&judge
   meas tran vddend find v(vdd) at=$&judge
   meas tran level find v(wave) at=$&judge
   let origin = -2u
   if $step > 3
     let origin = 2u
   end
-  echo "$&level $&origin $&vsend $&vddend" >> sign_step.txt
+  echo "$&level $&origin $&vsmin $&vsmax $&vddend" >> sign_step.txt
 end
 quit
 .endc

@@ -21,14 +21,14 @@ fn centroid(fingers: u32) -> String {
 /// S1 or S2: the switch's decision core without mirrors. The amplifier's output sinks `A*|e|`
 /// from X and a copy of IPEAK sources `h` into it. The PMOS follower passes the positive part of
 /// `h - A*|e|` to OUT, and the NMOS follower draws the negative part from LIM, which a PMOS
-/// source on PB feeds from VDD with a current limit, so that the discarded part is drawn once
+/// source on the line PL feeds from VDD with a current limit, so that the discarded part is drawn once
 /// and stays bounded when the amplified current far exceeds `h` (design review R16, R48). Past
 /// the limit X falls and the amplifier's output leaves its compliance, where this side's output
 /// is zero anyway.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Rectifier {
     pub core: DecisionCore,
-    /// The limit, in units of the LBF's PMOS bias line.
+    /// The limit, in units of the LBF's PMOS lines.
     pub limit: Mos,
 }
 
@@ -50,12 +50,12 @@ impl Schematic for Rectifier {
     }
 
     fn ports(&self) -> Vec<&'static str> {
-        vec!["VDD", "VSS", "X", "OUT", "VS", "PB"]
+        vec!["VDD", "VSS", "X", "OUT", "VS", "PL"]
     }
 
     fn devices(&self) -> Vec<Device> {
         let mut devices = self.core.devices("OUT", "LIM");
-        devices.push(Device::new("MPL", Polarity::P, self.limit, "LIM", "PB", "VDD"));
+        devices.push(Device::new("MPL", Polarity::P, self.limit, "LIM", "PL", "VDD"));
         devices
     }
 }
@@ -198,6 +198,13 @@ impl Layout for OutputSwitch {
 /// and VCP, two bias levels that a small branch off the PMOS line sets a few tenths of a volt
 /// past the cascoded devices' own gates. Uncascoded, IPEAK's copies put the peak 5 % high at
 /// 50 nA (tt 27 C), where the NMOS copy sat 0.35 V further from its diode's drain voltage.
+///
+/// Each VS transition wakes one amplifier and puts the other to sleep, and X of S1 and S2 and the
+/// rectifiers' LIM nodes swing from rail to rail meanwhile. Nothing that they touch may reach S0's
+/// node X, or the charge undoes a decision of a nanoampere or two and VS toggles. So the fold
+/// (PB, VCN, VCP) feeds nothing on the rectifiers' side: IPEAK's cascodes take their levels VCNH
+/// and VCPH from a branch of their own, and the rectifiers' limits hang on a line PL of their
+/// own, a one-unit copy of PB through an NMOS mirror (design review R82).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Lbf {
     pub s0: CurrentSwitch,
@@ -338,16 +345,27 @@ impl Schematic for Lbf {
             Device::new("MNKC", N, self.cascode_n, "IKNOT", "VCN", "KNM"),
             Device::new("MNKOC", N, self.cascode_n, "IIN", "VCN", "XM"),
             // cascodes of IPEAK's mirrors, so that its copies see the diodes' drain voltages
-            Device::new("MNHC", N, self.cascode_n, "IPEAK", "VCN", "HNM"),
-            Device::new("MNHOC", N, self.cascode_n, "PH", "VCN", "HM"),
-            Device::new("MPHC", P, self.cascode_p, "PH", "VCP", "PHM"),
-            Device::new("MPH1C", P, self.cascode_p, "X1", "VCP", "P1M"),
-            Device::new("MPH2C", P, self.cascode_p, "X2", "VCP", "P2M"),
-            // the cascodes' gate levels, from one unit of the PMOS line
+            Device::new("MNHC", N, self.cascode_n, "IPEAK", "VCNH", "HNM"),
+            Device::new("MNHOC", N, self.cascode_n, "PH", "VCNH", "HM"),
+            Device::new("MPHC", P, self.cascode_p, "PH", "VCPH", "PHM"),
+            Device::new("MPH1C", P, self.cascode_p, "X1", "VCPH", "P1M"),
+            Device::new("MPH2C", P, self.cascode_p, "X2", "VCPH", "P2M"),
+            // the cascodes' gate levels, each pair from one unit of the PMOS line: the fold's and
+            // IPEAK's, whose copies sit on X1 and X2
             Device::new("MPCN", P, self.unit_p, "VCN", "PB", "VDD"),
             Device::new("MNCB", N, self.level_n, "VCN", "VCN", "VSS"),
             Device::new("MNCP", N, self.level_n, "VCP", "VCN", "VSS"),
             Device::new("MPCB", P, self.level_p, "VCP", "VCP", "VDD"),
+            Device::new("MPCNH", P, self.unit_p, "VCNH", "PB", "VDD"),
+            Device::new("MNCBH", N, self.level_n, "VCNH", "VCNH", "VSS"),
+            Device::new("MNCPH", N, self.level_n, "VCPH", "VCNH", "VSS"),
+            Device::new("MPCBH", P, self.level_p, "VCPH", "VCPH", "VDD"),
+            // the rectifiers' limit line PL: one unit of PB into an NMOS diode, whose copy feeds
+            // PL's diode
+            Device::new("MPLS", P, self.unit_p, "NL", "PB", "VDD"),
+            Device::new("MNL", N, self.unit_n, "NL", "NL", "VSS"),
+            Device::new("MNLO", N, self.unit_n, "PL", "NL", "VSS"),
+            Device::new("MPLD", P, self.unit_p, "PL", "PL", "VDD"),
         ];
         for strip in self.strips() {
             devices.extend(strip.devices().expect("the LBF's strips are well formed"));
@@ -375,8 +393,8 @@ impl Schematic for Lbf {
                     &self.amplifier,
                     &["VDD", "VSS", "INR", "X2", "VCR", "VSB", "VS", "IBQR", "IBPR", "ITRIMR"],
                 )?,
-                Instance::new("S1", &self.rectifier, &["VDD", "VSS", "X1", "RL", "VS1", "PB"])?,
-                Instance::new("S2", &self.rectifier, &["VDD", "VSS", "X2", "RR", "VS2", "PB"])?,
+                Instance::new("S1", &self.rectifier, &["VDD", "VSS", "X1", "RL", "VS1", "PL"])?,
+                Instance::new("S2", &self.rectifier, &["VDD", "VSS", "X2", "RR", "VS2", "PL"])?,
                 Instance::new(
                     "OS",
                     &self.output,
@@ -435,5 +453,31 @@ mod tests {
         assert_eq!(net("MNKOC"), ("IIN", "VCN", "XM"));
         assert_eq!(net("MPXC"), ("IIN", "VCP", "PXM"));
         assert_eq!(net("MNKC"), ("IKNOT", "VCN", "KNM"));
+    }
+
+    #[test]
+    fn nothing_on_the_rectifiers_side_shares_a_line_with_the_fold() {
+        // the fold's lines PB, VCN and VCP gate only the fold, the PB diode and the level
+        // branches; IPEAK's cascodes and the rectifiers' limits take lines of their own
+        let lbf = Lbf::new();
+        let devices = lbf.devices();
+        let on = |net: &str| -> Vec<String> {
+            // a strip's fingers are named MEMBER_N
+            let mut names: Vec<String> = devices
+                .iter()
+                .filter(|d| d.gate == net)
+                .map(|d| d.name.split('_').next().unwrap_or_default().to_string())
+                .collect();
+            names.dedup();
+            names
+        };
+        assert_eq!(on("VCP"), ["MPBC", "MPKC", "MPXC", "MPCB"]);
+        assert_eq!(on("VCN"), ["MNKC", "MNKOC", "MNCB", "MNCP"]);
+        assert_eq!(on("VCPH"), ["MPHC", "MPH1C", "MPH2C", "MPCBH"]);
+        let fold_side = ["MPCN", "MPCNH", "MPLS", "MPB", "MPK", "MPX"];
+        assert!(on("PB").iter().all(|d| fold_side.contains(&d.as_str())), "{:?}", on("PB"));
+        let text = subcircuit(&lbf);
+        assert!(text.contains("XS1 VDD VSS X1 RL VS1 PL rectifier\n"), "{text}");
+        assert!(text.contains("XS2 VDD VSS X2 RR VS2 PL rectifier\n"), "{text}");
     }
 }

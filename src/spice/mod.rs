@@ -4,6 +4,7 @@ pub mod amplifier;
 pub mod cell_supply;
 pub mod compliance;
 pub mod figures;
+pub mod hold;
 pub mod knot;
 pub mod output_compliance;
 pub mod power_up;

@@ -171,12 +171,26 @@ pub fn step_resolution(steps: &[Step]) -> Result<f64, String> {
     worst.ok_or_else(|| "no step runs".to_string())
 }
 
+/// VS of each step: `vs`, read at one instant, or where the table has `vs_min` and `vs_max`, the
+/// least and greatest over a window, the one nearer the wrong level for the step's sign.
+fn step_vs(table: &Table, input: &[f64]) -> Result<Vec<f64>, String> {
+    let windowed = ["vs_min", "vs_max"].map(|n| table.names.iter().any(|c| c.eq_ignore_ascii_case(n)));
+    match windowed {
+        [false, false] => table.column("vs"),
+        [true, true] => {
+            let (least, greatest) = (table.column("vs_min")?, table.column("vs_max")?);
+            Ok((0..input.len()).map(|k| if input[k] > 0.0 { least[k] } else { greatest[k] }).collect())
+        }
+        _ => Err("a window's VS needs both vs_min and vs_max".into()),
+    }
+}
+
 /// Steps of one table: `m` is the signed level stepped to and `from` the level of the other sign
 /// that the step started from.
 pub fn step_points(table: &Table) -> Result<Vec<Step>, String> {
     let input = table.column("m")?;
     let from = table.column("from")?;
-    let vs = table.column("vs")?;
+    let vs = step_vs(table, &input)?;
     let vdd = table.column("vdd")?;
     let mut steps = Vec::new();
     for (k, point) in zip_points(&input, &vs, &vdd).into_iter().enumerate() {
@@ -411,6 +425,28 @@ mod tests {
         assert_eq!(steps[0].from, -2e-6);
         assert_eq!(steps[1].point, point(-1e-9, 0.0));
         assert_eq!(step_resolution(&steps).unwrap_err(), "the steps from 2e-6 A do not cover both signs");
+    }
+
+    #[test]
+    fn a_window_is_judged_by_its_worse_end() {
+        let names = ["m", "from", "vs_min", "vs_max", "vdd"];
+        let row = |m: f64, least: f64, greatest: f64| [m, -m.signum() * 2e-6, least, greatest, 1.8];
+        // +1 nA: VS dips to 1.43 V, under 0.8 VDD; -1 nA: VS peaks at 0.37 V, over 0.2 VDD
+        let table = Table {
+            names: names.iter().map(|n| n.to_string()).collect(),
+            rows: vec![row(1e-9, 1.43, 1.8).to_vec(), row(-1e-9, 0.0, 0.37).to_vec()],
+        };
+        let steps = step_points(&table).unwrap();
+        assert!(steps.iter().all(|s| !s.point.right()));
+        // the same windows a few mV on the valid side of each bound
+        let table = Table {
+            names: names.iter().map(|n| n.to_string()).collect(),
+            rows: vec![row(1e-9, 1.45, 1.8).to_vec(), row(-1e-9, 0.0, 0.35).to_vec()],
+        };
+        let steps = step_points(&table).unwrap();
+        assert!(steps.iter().all(|s| s.point.right()));
+        let half = step_table(&["m", "from", "vs_min", "vdd"], &[[1e-9, -2e-6, 1.8, 1.8]]);
+        assert!(step_points(&half).unwrap_err().contains("both vs_min and vs_max"));
     }
 
     #[test]
