@@ -24,7 +24,7 @@
 * share one analysis do; each direction is then cut out into a table of its own.
 * 4. One transient at the same levels: IIN steps from the knot less 2 uA up to the knot plus
 *    0.5, 1 and 1.5 nA, and from the knot plus 2 uA down to the knot less the same, each after
-*    10 us at the opposite 2 uA and each held for 20 us. VS is valid only if it stays valid from
+*    5 us at the opposite 2 uA and each held for 20 us. VS is valid only if it stays valid from
 *    10 us after the step to the end of the hold, so the table takes its least and greatest
 *    there. IIN runs past its pin's range of +/-1 uA here, with IKNOT held at 0 so that the knot
 *    of the sweeps still holds, because e must start from the opposite 2 uA. The largest time
@@ -64,9 +64,9 @@ vnear near 0 0
 vfine fine 0 0
 vknot knot 0 0
 vrun run 0 0
-vwave wave 0 pwl(0 -2u 10u -2u 10.001u 0.5n 30u 0.5n 30.001u -2u 40u -2u 40.001u 1n 60u 1n
-+ 60.001u -2u 70u -2u 70.001u 1.5n 90u 1.5n 90.001u 2u 100u 2u 100.001u -0.5n 120u -0.5n
-+ 120.001u 2u 130u 2u 130.001u -1n 150u -1n 150.001u 2u 160u 2u 160.001u -1.5n 180u -1.5n)
+vwave wave 0 pwl(0 -2u 5u -2u 5.001u 0.5n 25u 0.5n 25.001u -2u 30u -2u 30.001u 1n 50u 1n
++ 50.001u -2u 55u -2u 55.001u 1.5n 75u 1.5n 75.001u 2u 80u 2u 80.001u -0.5n 100u -0.5n
++ 100.001u 2u 105u 2u 105.001u -1n 125u -1n 125.001u 2u 130u 2u 130.001u -1.5n 150u -1.5n)
 * The knot sweeps run s from -75 up to 75, hold it while IPEAK walks (75 to 85) and come back
 * down from 85 to 235; the sign sweeps run s from -148 up to 148 and down from 148 to 444.
 binput 0 inx I = v(coarse) * v(s) * 4n
@@ -167,10 +167,11 @@ wrdata sign_dc_down.txt iin vs vdd
 
 * steps from the opposite 2 uA, around the same knot; VS over the last 10 us of each 20 us hold
 alter vrun dc = 1
-tran 5n 180u 0 20n
+* a microsecond past the last hold, because a measure at the run's very end finds nothing
+tran 5n 151u 0 20n
 echo "m from vs_min vs_max vdd" > sign_step.txt
 foreach step 1 2 3 4 5 6
-  let judge = $step * 30u
+  let judge = $step * 25u
   let opens = judge - 10u
   meas tran vsmin min v(vs) from=$&opens to=$&judge
   meas tran vsmax max v(vs) from=$&opens to=$&judge
