@@ -861,6 +861,12 @@ Findings
      - high
      - Mended: own lines PL, VCNH, VCPH.
      - ``lbf_hold_crossings``, ``lbf_hold_output``.
+   * - R83
+     - No source was stated for IIN; at ss -40 C the 10 us sign decision failed with 100 fF on
+       IIN.
+     - medium
+     - The README bounds IIN's source at 50 fF; the sign bench carries it.
+     - ``sign_resolution``, ``sign_resolution_nominal``.
 
 Rules for blocks not built yet
 ------------------------------

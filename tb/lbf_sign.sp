@@ -1,11 +1,13 @@
 * lbf sign resolution bench
 
-* Levels: IKNOT at 0, WSIGN high, IOUTP and IOUTN held at VDD/2. IKNOT reaches S0's node X
-* through a mirror fold, which puts an offset of its own on the knot (about 1 nA nominal, tens
-* of nA under mismatch) that the calibration takes out through IKNOT. So e is read against the
-* knot that the cell shows: the IIN at which VS crosses mid-rail, the mean of the upward and
-* the downward knot sweep below (both VC at the top). This is the input that VS must resolve
-* once the knot is calibrated; the offset itself is printed as knot_offset_na.
+* Levels: IKNOT at 0, WSIGN high, IOUTP and IOUTN held at VDD/2, and 50 fF from IIN to ground,
+* the most that the README allows IIN's source (a cascoded mirror's output and a short wire).
+* IKNOT reaches S0's node X through a mirror fold, which puts an offset of its own on the knot
+* (about 1 nA nominal, tens of nA under mismatch) that the calibration takes out through IKNOT.
+* So e is read against the knot that the cell shows: the IIN at which VS crosses mid-rail, the
+* mean of the upward and the downward knot sweep below (both VC at the top). This is the input
+* that VS must resolve once the knot is calibrated; the offset itself is printed as
+* knot_offset_na.
 *
 * 1. A coarse sweep of IIN over +/-200 nA in 4 nA steps with both VC at 0.05 V and IPEAK at
 *    2 uA finds the knot within a few nA.
@@ -78,6 +80,7 @@ binput 0 inx I = v(coarse) * v(s) * 4n
 * IPEAK's walk between the knot sweeps, on top of ipk
 bpeak 0 ipeak I = v(near) * pwl(v(s), -75,0, 75,0, 85,1u, 235,1u)
 vsense inx iin 0
+cin iin 0 50f
 
 xdut vdd 0 iin iknot ipeak vcl vcr itriml itrimr wsign ioutp ioutn vs lbf
 

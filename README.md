@@ -21,7 +21,7 @@ Built so far:
 | `current_amplifier` | Schematic only, about 2,680 um2 of gate area. A translinear loop in weak inversion with its copies held at the drain voltage of the devices they copy, NMOS level shifters with their bulk on their source, a cascoded pair referred to a replica that a resistor-degenerated VC converter feeds, 1:16 cascoded unit mirrors and an enable pin. The locked gain and nonlinearity rows and own rows for supply, idle supply, the top gain in every mismatch sample, offset, output compliance, settling after steps and the bipolar trim's range run on the schematic at nine points, with IBQ and IBP from the extracted bias; settling misses at the bottom of VC |
 | `rectifier` | S1 and S2 of the LBF: the switch's decision core without mirrors, its NMOS follower fed from VDD through a PMOS current limit of about 1.1 uA, its PMOS follower carrying the rectified current. Schematic only |
 | `output_switch` | The four output switches on VS and VSB, the shared NMOS output mirror and a dump diode of the same size, both self-cascodes, and WSIGN, which passes the mirror's gate to the upper device of IOUTP or of IOUTN and holds the other at VSS. Schematic only |
-| `lbf` | The whole cell: S0 (`current_switch_feedback`), two amplifiers (the left one enabled by VSB, the right one by VS, both sign pins on VSB), S1 and S2, the output stage, the bias and the input mirrors (IKNOT folded into S0's node X, IPEAK copied into X of S1 and S2, all cascoded; the rectifiers' current limits and IPEAK's cascodes take bias lines of their own, none shared with S0's fold). Written by `thera build` as a netlist that instantiates the other cells; not drawn. Its benches (`tb/lbf_*.sp`) hold the locked supply and sign rows and own rows for the knot's continuity, the DC transfer (knot, peak, slopes against a reference amplifier, feet, the output beyond them and the other output), output compliance and power-up, on its schematic at nine points, and for VS and the output while IIN is held just off the knot at tt and ff 125 C |
+| `lbf` | The whole cell: S0 (`current_switch_feedback`), two amplifiers (the left one enabled by VSB, the right one by VS, both sign pins on VSB), S1 and S2, the output stage, the bias and the input mirrors (IKNOT folded into S0's node X, IPEAK copied into X of S1 and S2, all cascoded; the rectifiers' current limits and IPEAK's cascodes take bias lines of their own, none shared with S0's fold). Written by `thera build` as a netlist that instantiates the other cells; not drawn. Its benches (`tb/lbf_*.sp`) hold the locked supply and sign rows and own rows for the knot's continuity, the DC transfer (knot, peak, slopes against a reference amplifier, feet, the output beyond them and the other output), output compliance and power-up, on its schematic at nine points, and for VS and the output while IIN is held just off the knot at tt and ff 125 C. The sign rows hold with IIN driven by a current source with at most 50 fF to ground |
 
 Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
